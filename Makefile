@@ -1,0 +1,30 @@
+# Bazvi
+CONFIG := signoff/bazvi.toml
+OUT := build/signoff/work
+PYTHON := python3
+
+.PHONY: all demo test signoff blocks mirror
+
+all: test
+
+# Trim a typical part and print its transfer and tracking error
+demo:
+	signoff sim $(CONFIG) fullscale zeroscale transfer --corner tt --out $(OUT)
+
+# Run the project's own tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Sign off the whole configuration
+signoff:
+	signoff run $(CONFIG) -j $$(nproc)
+
+# Run every block bench at the typical corner
+blocks:
+	for bench in blk_mirror blk_amp blk_amp_loop blk_bias blk_bias_startup blk_dac blk_gain blk_gain_noise; do \
+		signoff sim $(CONFIG) $$bench --corner tt --out $(OUT)/$$bench || exit 1; \
+	done
+
+# Write the mirror netlist
+mirror:
+	$(PYTHON) scripts/gen_mirror.py ip/bazvi_mirror.sp

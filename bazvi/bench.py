@@ -1,0 +1,127 @@
+"""Trimmed-part benches"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from bazvi import measure
+from bazvi.trim import VIN_HIGH, VIN_LOW, Reading, TrimRefused, gt_pins, solve, zt_pins
+
+ROOT = Path(__file__).resolve().parent.parent
+TRIM_TEMP, TRIM_VDD = 27, 3.3
+TRIM_PAIRS = 8
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|simulation\(s\) aborted|"
+                    r"no such vector|could not find|unable to open", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed or printed less than the bench needs."""
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+class Part:
+    """One corner and sample of the converter, as signoff hands it to a command bench."""
+
+    def __init__(self, environment=os.environ):
+        try:
+            self.header = Path(environment["SIGNOFF_HEADER"])
+            self.netlist = Path(environment["SIGNOFF_NETLIST"])
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.temp = float(environment["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+        self.runs = 0
+
+    def deck(self, title, body, gt, zt, temp=None, vdd=None):
+        """A deck at these codes; temp and vdd override the corner's where given."""
+        lines = [f"* {title}", f".include {self.header}"]
+        if temp is not None:
+            lines.append(f".temp {temp}")
+        if vdd is not None:
+            lines.append(f".param vdd={vdd}")
+        codes = {f"gt{bit}": level for bit, level in enumerate(gt_pins(gt))}
+        codes |= {f"zt{bit}": level for bit, level in enumerate(zt_pins(zt))}
+        lines += [f".include {self.netlist}", f".include {ROOT / 'benches' / 'harness.sp'}",
+                  ".param " + " ".join(f"{name}={level}" for name, level in codes.items()),
+                  "vdd VDD 0 {vdd}", *body, ".end", ""]
+        return "\n".join(lines)
+
+    def simulate(self, name, text, wanted):
+        """Run one deck and return the values it printed under the wanted names."""
+        self.runs += 1
+        path = self.folder / f"{self.runs:02d}_{name}.sp"
+        path.write_text(text)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        path.with_suffix(".log").write_text(log)
+        if done.returncode != 0 or ERRORS.search(log):
+            found = ERRORS.search(log)
+            raise SimulationError(f"ngspice failed on {path.name}: {found[0] if found else f'exit {done.returncode}'}")
+        values = {match[1].lower(): float(match[2]) for match in re.finditer(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", log)}
+        missing = [key for key in wanted if key not in values or not math.isfinite(values[key])]
+        if missing:
+            raise SimulationError(f"{path.name} printed no {', '.join(missing)}")
+        return {key: values[key] for key in wanted}
+
+    def ends(self, gt, zt, temp=None, vdd=None, name="ends"):
+        """IOUT at VIN = 1.0 and 2.0 V."""
+        body = ["vin_drive vin_drive 0 dc 1.5", ".control", f"dc vin_drive {VIN_LOW} {VIN_HIGH} {VIN_HIGH - VIN_LOW}",
+                "let i_low = i(vam)[0]", "let i_high = i(vam)[1]", "print i_low", "print i_high", ".endc"]
+        values = self.simulate(name, self.deck(f"IOUT at the input ends, GT {gt} ZT {zt}", body, gt, zt, temp, vdd),
+                               ["i_low", "i_high"])
+        return values["i_low"], values["i_high"]
+
+    def middle(self, gt, zt, temp=None, vdd=None, name="middle"):
+        """IOUT at VIN = 1.5 V."""
+        body = ["vin_drive vin_drive 0 dc 1.5", ".control", "op", "let i_mid = i(vam)", "print i_mid", ".endc"]
+        text = self.deck(f"IOUT at mid-scale, GT {gt} ZT {zt}", body, gt, zt, temp, vdd)
+        return self.simulate(name, text, ["i_mid"])["i_mid"]
+
+    def trim(self):
+        """Trim at 27 C and 3.3 V with the production solver. Returns (gt, zt)."""
+        readings = []
+        for _ in range(TRIM_PAIRS):
+            step = solve(readings)
+            if step.done:
+                say(f"trimmed to GT = {step.gt}, ZT = {step.zt} after {len(readings) // 2} pairs of readings")
+                return step.gt, step.zt
+            low, high = self.ends(step.gt, step.zt, TRIM_TEMP, TRIM_VDD, name="trim")
+            say(f"read GT = {step.gt}, ZT = {step.zt}: {low * 1e6:.3f} uA at 1.0 V, {high * 1e6:.3f} uA at 2.0 V")
+            readings += [Reading(VIN_LOW, step.gt, step.zt, low), Reading(VIN_HIGH, step.gt, step.zt, high)]
+        raise TrimRefused(f"no trim after {TRIM_PAIRS} pairs of readings")
+
+    def sweep(self, gt, zt, points=41):
+        """IOUT over the input range, as (vin, iout) arrays."""
+        step = (VIN_HIGH - VIN_LOW) / (points - 1)
+        body = ["vin_drive vin_drive 0 dc 1.5", ".control", f"dc vin_drive {VIN_LOW} {VIN_HIGH} {step:.6g}",
+                "wrdata sweep.txt i(vam)", "let points = length(i(vam))", "print points", ".endc"]
+        count = self.simulate("sweep", self.deck("IOUT over the input range", body, gt, zt), ["points"])["points"]
+        columns = measure.read_columns(self.folder / "sweep.txt", ["iout"])
+        if count != points or columns["iout"].size != points:
+            raise SimulationError(f"the sweep gave {columns['iout'].size} points, {points} asked")
+        return columns["time"], columns["iout"]
+
+    def sine(self, gt, zt, frequency=25e3, periods=3):
+        """A full-scale sine through the converter, as (time, vin, iout) arrays."""
+        end = periods / frequency
+        body = [f"vin_drive vin_drive 0 dc 1.5 sin(1.5 0.5 {frequency:g})", ".control",
+                f"tran 20n {end:.6g} 0 20n", "wrdata sine.txt v(vin_drive) i(vam)",
+                "let finished = time[length(time) - 1]", "print finished", ".endc"]
+        finished = self.simulate("sine", self.deck("Full-scale sine", body, gt, zt), ["finished"])["finished"]
+        if finished < end * 0.999:
+            raise SimulationError(f"the transient stopped at {finished:g} s of {end:g} s")
+        columns = measure.read_columns(self.folder / "sine.txt", ["vin", "iout"])
+        return columns["time"], columns["vin"], columns["iout"]
+
+
+def report(**figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)

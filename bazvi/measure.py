@@ -1,0 +1,125 @@
+"""Converter measurements"""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The waveform or sweep cannot give the figure."""
+
+
+def _arrays(*columns, least=3):
+    arrays = [np.asarray(column, dtype=float) for column in columns]
+    if len({array.shape for array in arrays}) != 1 or arrays[0].ndim != 1:
+        raise MeasureError(f"columns of unequal shape: {[array.shape for array in arrays]}")
+    if arrays[0].size < least:
+        raise MeasureError(f"{arrays[0].size} points, at least {least} needed")
+    if not all(np.isfinite(array).all() for array in arrays):
+        raise MeasureError("non-finite value in the data")
+    return arrays
+
+
+def _times(time):
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time
+
+
+def inl(vin, iout):
+    """Largest deviation of IOUT from its least-squares line over the sweep."""
+    vin, iout = _arrays(vin, iout)
+    if np.ptp(vin) == 0:
+        raise MeasureError("the sweep has a single input value")
+    slope, offset = np.polyfit(vin, iout, 1)
+    return float(np.max(np.abs(iout - (slope * vin + offset))))
+
+
+def settling_time(time, signal, edge, tolerance=0.005, settled_share=0.8):
+    """Time from the source edge until the signal stays within tolerance of the step's final change.
+
+    The final value is the last sample; the signal must have settled within the first settled_share of the
+    window after the edge, so that the end of the window is a plateau.
+    """
+    time, signal = _arrays(time, signal)
+    _times(time)
+    if not time[0] < edge < time[-1]:
+        raise MeasureError(f"edge at {edge} s outside the window {time[0]} to {time[-1]} s")
+    initial = float(np.interp(edge, time, signal))
+    final = float(signal[-1])
+    change = final - initial
+    if change == 0:
+        raise MeasureError("the signal did not move")
+    after = time >= edge
+    outside = np.abs(signal - final) > tolerance * abs(change)
+    late = np.nonzero(after & outside)[0]
+    if late.size == 0:
+        return 0.0
+    last = late[-1]
+    if last + 1 >= time.size:
+        raise MeasureError("the signal is outside the band at the end of the window")
+    # Interpolate the last exit from the band
+    band = tolerance * abs(change)
+    before, inside = abs(signal[last] - final), abs(signal[last + 1] - final)
+    share = (before - band) / (before - inside) if before != inside else 1.0
+    crossing = time[last] + share * (time[last + 1] - time[last])
+    settled = crossing - edge
+    if settled > settled_share * (time[-1] - edge):
+        raise MeasureError(f"settled {settled:.3g} s after the edge, too near the window's end to call it settled")
+    return max(0.0, float(settled))
+
+
+def tracking_error(time, vin, iout, gain, centre, period, delays=(0.0, 2e-6), points=401):
+    """Largest |IOUT(t) - gain (VIN(t - d) - centre)| over the last period, with d fitted in delays.
+
+    Returns (error, delay).
+    """
+    time, vin, iout = _arrays(time, vin, iout)
+    _times(time)
+    start = time[-1] - period
+    if start - delays[1] < time[0]:
+        raise MeasureError("the record is shorter than one period plus the longest delay")
+    window = time >= start
+    best = None
+    for delay in np.linspace(delays[0], delays[1], points):
+        ideal = gain * (np.interp(time[window] - delay, time, vin) - centre)
+        error = float(np.max(np.abs(iout[window] - ideal)))
+        if best is None or error < best[0]:
+            best = (error, float(delay))
+    return best
+
+
+def start_time(time, vdd, iout, floor, crossing=0.97, band=0.01, settled_share=0.8):
+    """Time from VDD crossing a share of its final value until IOUT stays within band of its settled value."""
+    time, vdd, iout = _arrays(time, vdd, iout)
+    _times(time)
+    final_vdd = float(vdd[-1])
+    above = np.nonzero(vdd >= crossing * final_vdd)[0]
+    if final_vdd <= 0 or above.size == 0:
+        raise MeasureError("the supply never rose")
+    ready = time[above[0]]
+    settled = float(iout[-1])
+    if settled <= floor:
+        raise MeasureError(f"IOUT settled at {settled:.4g} A, not above {floor:.4g} A")
+    outside = np.nonzero((np.abs(iout - settled) > band * abs(settled)) & (time >= ready))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= time.size:
+        raise MeasureError("IOUT is outside the band at the end of the record")
+    done = time[last + 1]
+    if done - ready > settled_share * (time[-1] - ready):
+        raise MeasureError("IOUT settled too near the end of the record to call it settled")
+    return float(done - ready)
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file, in the order the vectors were written (time repeats before each)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path} has {data.shape[1]} columns, {2 * len(names)} expected for {names}")
+    columns = {"time": data[:, 0]}
+    columns.update({name: data[:, 2 * index + 1] for index, name in enumerate(names)})
+    _arrays(*columns.values(), least=2)
+    return columns

@@ -1,0 +1,75 @@
+* Loop stability bench
+* The top level is built here from its leaves, as in ip/bazvi.sp, with Tian's probe between
+* the push-pull output and X. Both probe sources are zero in the operating point, so the loop
+* is never opened. Keep the instances and wire loads equal to ip/bazvi.sp.
+
+.include harness_io.sp
+
+.param gtall=0 vin_level=1.5 vac=1 iac=0
+.param gt0={gtall} gt1={gtall} gt2={gtall} gt3={gtall} gt4={gtall} zt0=0 zt1=0 zt2=0 zt3=0 zt4=0
+vdd VDD 0 {vdd}
+vin_drive vin_drive 0 dc {vin_level}
+
+* Converter with the probe
+xbias VDD VSS ib_amp ib_dac vcp vcn bazvi_bias
+xamp VDD VSS VIN X gp gn X ib_amp bazvi_amp
+xmirror VDD VSS gp gn xpp IOUT vcp vcn bazvi_mirror
+vstb X xpp dc 0 ac {vac}
+istb 0 X dc 0 ac {iac}
+xgain X VREF GT0 GT1 GT2 GT3 GT4 VDD VSS bazvi_gain
+xdac X ZT0 ZT1 ZT2 ZT3 ZT4 ib_dac VDD VSS bazvi_dac
+cw_gp gp VSS 40f
+cw_gn gn VSS 40f
+cw_x X VSS 25f
+cw_vcp vcp VSS 30f
+cw_vcn vcn VSS 30f
+cw_ib_amp ib_amp VSS 10f
+cw_ib_dac ib_dac VSS 10f
+cw_iout IOUT VSS 30f
+
+.control
+let pm_worst = 1000
+let ugf_lowest = 1e12
+foreach code 0 1
+  foreach level 1.0 1.5 2.0
+    * Inject a voltage in series, then a current into X
+    alterparam gtall = $code
+    alterparam vin_level = $level
+    alterparam vac = 1
+    alterparam iac = 0
+    reset
+    ac dec 40 100 100meg
+    let tv = -v(xpp)/v(x)
+    set voltage_run = $curplot
+    alterparam vac = 0
+    alterparam iac = 1
+    reset
+    ac dec 40 100 100meg
+    let iprobe = -i(vstb)
+    let ti = -iprobe/(iprobe + 1)
+
+    * Combine both runs into the loop gain
+    let loop = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
+    let loop_mag = abs(loop)
+    let loop_phase = 180/pi*cph(loop)
+    meas ac ugf when loop_mag=1 fall=1
+    meas ac phase_at_ugf find loop_phase at=ugf
+    let pm = 180 + phase_at_ugf
+    let ugf_khz = ugf/1e3
+    echo "case gt_all_ones=$code vin=$level"
+    print pm
+    print ugf_khz
+    if pm < pm_worst
+      let pm_worst = pm
+    end
+    if ugf < ugf_lowest
+      let ugf_lowest = ugf
+    end
+  end
+end
+let pm_deg = pm_worst
+let ugf_lowest_khz = ugf_lowest/1e3
+print pm_deg
+print ugf_lowest_khz
+.endc
+.end

@@ -1,0 +1,32 @@
+#!/usr/bin/env python3
+"""Start-up figures from the start-up deck"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bazvi.measure import MeasureError, read_columns, start_time  # noqa: E402
+
+FLOOR = 80e-6
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    worst = 0.0
+    try:
+        for ramp in ("10us", "1ms"):
+            columns = read_columns(folder / f"startup_{ramp}.txt", ["vdd", "iout"])
+            started = start_time(columns["time"], columns["vdd"], columns["iout"], FLOOR)
+            print(f"start_{ramp}_us = {started * 1e6:.4g}")
+            worst = max(worst, started)
+    except MeasureError as error:
+        print(f"startup failed: {error}", file=sys.stderr)
+        return 1
+    print(f"start_us = {worst * 1e6:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

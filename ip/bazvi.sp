@@ -1,0 +1,31 @@
+* Bazvi top level
+
+.subckt bazvi VDD VSS VIN VREF IOUT GT0 GT1 GT2 GT3 GT4 ZT0 ZT1 ZT2 ZT3 ZT4
+
+* Bias and cascode voltages
+xbias VDD VSS ib_amp ib_dac vcp vcn bazvi_bias
+
+* Amplifier with its feedback input on X
+xamp VDD VSS VIN X gp gn X ib_amp bazvi_amp
+
+* Push-pull pair and ratio-20 output mirror
+xmirror VDD VSS gp gn X IOUT vcp vcn bazvi_mirror
+
+* Gain-trim resistor from X to the reference
+xgain X VREF GT0 GT1 GT2 GT3 GT4 VDD VSS bazvi_gain
+
+* Zero-scale trim into X
+xdac X ZT0 ZT1 ZT2 ZT3 ZT4 ib_dac VDD VSS bazvi_dac
+
+* Estimate wire loads between blocks
+* The gate nets run the length of the mirror arrays, about 300 um of metal 1 and 2 each.
+cw_gp gp VSS 40f
+cw_gn gn VSS 40f
+cw_x X VSS 25f
+cw_vcp vcp VSS 30f
+cw_vcn vcn VSS 30f
+cw_ib_amp ib_amp VSS 10f
+cw_ib_dac ib_dac VSS 10f
+cw_iout IOUT VSS 30f
+
+.ends bazvi

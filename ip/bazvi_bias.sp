@@ -1,0 +1,113 @@
+* bazvi_bias: beta-multiplier bias with CTAT trim share
+
+.subckt bazvi_bias VDD VSS IB_AMP IB_DAC VCP VCN
+
+* Beta-multiplier core, 1 uA per branch
+* Cascode both mirrors: the bare L = 20 mirror still moved the core 2.5 %
+* over 3.0 to 3.6 V. RP and RN bias the cascodes from the branch current.
+* pmos main w=10 l=20: long, low mismatch; the unit of every PMOS copy
+XMP1 xp1 pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2 xp2 pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pmos cascode w=10 l=4: low VSG leaves about 0.4 V across the main device
+XMPC1 nc pb xp1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPC2 pa pb xp2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* RP, 250 kohm: drops the cascode gate pb 0.25 V below pa
+XRP1 pa rp1 VSS sky130_fd_pr__res_high_po w=1.41 l=275
+XRP2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=1.41 l=275
+XRP3 rp2 rp3 VSS sky130_fd_pr__res_high_po w=1.41 l=275
+XRP4 rp3 pb VSS sky130_fd_pr__res_high_po w=1.41 l=275
+* RN, 250 kohm: lifts the cascode gate nc 0.25 V above nd
+XRN1 nc rn1 VSS sky130_fd_pr__res_high_po w=1.41 l=275
+XRN2 rn1 rn2 VSS sky130_fd_pr__res_high_po w=1.41 l=275
+XRN3 rn2 rn3 VSS sky130_fd_pr__res_high_po w=1.41 l=275
+XRN4 rn3 nd VSS sky130_fd_pr__res_high_po w=1.41 l=275
+* nmos cascode w=10 l=4, one per branch, so both mains see the same VDS
+XMNC1 nd nc xn1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNC2 pb nc xn2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* nmos main w=10 l=20: the unit of every NMOS copy
+XMN1 xn1 nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* four units in parallel: K = 4
+XMN2A xn2 nd nr VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN2B xn2 nd nr VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN2C xn2 nd nr VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN2D xn2 nd nr VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* core resistor, four equal strips: sets 1 uA
+XRB1 nr rb1 VSS sky130_fd_pr__res_high_po w=1.41 l=90
+XRB2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=1.41 l=90
+XRB3 rb2 rb3 VSS sky130_fd_pr__res_high_po w=1.41 l=90
+XRB4 rb3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=90
+
+* Start-up
+* Pull sd high once the core runs; the native load sinks only nA
+XMPD sd pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMND sd VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Inject into nc while sd is low; VSG is near 0 V once sd is high
+XMPS nc sd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* IB_AMP sink, 1 uA: a copy of MN1 and MNC1
+XMNA ka nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNAC IB_AMP nc ka VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* CTAT cell: VGS(MNG) across RC, about 0.9 uA
+* Bias MNG from the core, 0.25 uA
+XMPG cg pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNG cg cs VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Follower drives RC so that V(cs) = VGS(MNG)
+XMNF cd cg cs VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPC cd cd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* CTAT resistor, eight equal strips
+XRC1 cs rc1 VSS sky130_fd_pr__res_high_po w=1.41 l=500
+XRC2 rc1 rc2 VSS sky130_fd_pr__res_high_po w=1.41 l=500
+XRC3 rc2 rc3 VSS sky130_fd_pr__res_high_po w=1.41 l=500
+XRC4 rc3 rc4 VSS sky130_fd_pr__res_high_po w=1.41 l=500
+XRC5 rc4 rc5 VSS sky130_fd_pr__res_high_po w=1.41 l=500
+XRC6 rc5 rc6 VSS sky130_fd_pr__res_high_po w=1.41 l=500
+XRC7 rc6 rc7 VSS sky130_fd_pr__res_high_po w=1.41 l=500
+XRC8 rc7 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=500
+* Compensate the cell loop at cg, 0.8 pF
+XCG cg VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* IB_DAC sum, 200 nA: PTAT share plus CTAT share, cascoded at pb
+* share w=0.78 l=20: about 105 nA each; equal shares cancel the drift
+XMPSP xsp pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.78 l=20 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+XMPSPC sum pb xsp VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPSC xsc cd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.78 l=20 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+XMPSCC sum pb xsc VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNS sum sum VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* IB_DAC sink, 1:1 with MNS
+XMNO kd sum VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNOC IB_DAC nc kd VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VCN leg, 0.5 uA: diode plus 225 kohm
+XMPN VCN pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRV1 VCN rv1 VSS sky130_fd_pr__res_high_po w=1.41 l=330
+XRV2 rv1 rv2 VSS sky130_fd_pr__res_high_po w=1.41 l=330
+XRV3 rv2 vcnd VSS sky130_fd_pr__res_high_po w=1.41 l=330
+* long diode: strong inversion keeps VGS flat over corners
+XMNV vcnd vcnd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VCP leg, 0.5 uA: PMOS diode from VDD
+XMNP VCP nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPV VCP VCP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=20 ad=0.406 as=0.406 pd=3.38 ps=3.38
+
+* Wire loads
+CW1 pa VSS 5f
+CW2 pb VSS 5f
+CW3 nc VSS 5f
+CW4 nd VSS 5f
+CW5 xp1 VSS 2f
+CW6 xp2 VSS 2f
+CW7 xn1 VSS 2f
+CW8 xn2 VSS 2f
+CW9 nr VSS 3f
+CW10 sd VSS 3f
+CW11 ka VSS 2f
+CW12 cg VSS 3f
+CW13 cs VSS 5f
+CW14 cd VSS 3f
+CW15 xsp VSS 1f
+CW16 xsc VSS 1f
+CW17 sum VSS 3f
+CW18 kd VSS 2f
+CW19 vcnd VSS 2f
+.ends bazvi_bias
