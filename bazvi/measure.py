@@ -7,6 +7,14 @@ class MeasureError(ValueError):
     """The waveform or sweep cannot give the figure."""
 
 
+class NotStarted(MeasureError):
+    """IOUT did not settle within the record; bound is the time from the supply crossing to the record's end."""
+
+    def __init__(self, message, bound):
+        super().__init__(message)
+        self.bound = bound
+
+
 def _arrays(*columns, least=3):
     arrays = [np.asarray(column, dtype=float) for column in columns]
     if len({array.shape for array in arrays}) != 1 or arrays[0].ndim != 1:
@@ -96,18 +104,19 @@ def start_time(time, vdd, iout, floor, crossing=0.97, band=0.01, settled_share=0
     if final_vdd <= 0 or above.size == 0:
         raise MeasureError("the supply never rose")
     ready = time[above[0]]
+    bound = float(time[-1] - ready)
     settled = float(iout[-1])
     if settled <= floor:
-        raise MeasureError(f"IOUT settled at {settled:.4g} A, not above {floor:.4g} A")
+        raise NotStarted(f"IOUT ends at {settled:.4g} A, not above {floor:.4g} A", bound)
     outside = np.nonzero((np.abs(iout - settled) > band * abs(settled)) & (time >= ready))[0]
     if outside.size == 0:
         return 0.0
     last = outside[-1]
     if last + 1 >= time.size:
-        raise MeasureError("IOUT is outside the band at the end of the record")
+        raise NotStarted("IOUT is outside the band at the end of the record", bound)
     done = time[last + 1]
-    if done - ready > settled_share * (time[-1] - ready):
-        raise MeasureError("IOUT settled too near the end of the record to call it settled")
+    if done - ready > settled_share * bound:
+        raise NotStarted("IOUT settled too near the end of the record to call it settled", bound)
     return float(done - ready)
 
 

@@ -24,6 +24,9 @@ def main():
         print(f"no gain-resistor noise in {path}: the resistors make no noise in .noise", file=sys.stderr)
         return 1
     volts = math.sqrt(sum(float(part) ** 2 for part in parts))
+    if not volts > 0:
+        print("the gain resistors read silent in .noise", file=sys.stderr)
+        return 1
     print(f"gain_resistor_parts = {len(parts)}")
     print(f"gain_resistor_noise_na = {volts / LOAD_OHM * 1e9:.4g}")
     return 0

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bazvi.measure import MeasureError, read_columns, start_time  # noqa: E402
+from bazvi.measure import MeasureError, NotStarted, read_columns, start_time  # noqa: E402
 
 FLOOR = 80e-6
 
@@ -18,7 +18,12 @@ def main():
     try:
         for ramp in ("10us", "1ms"):
             columns = read_columns(folder / f"startup_{ramp}.txt", ["vdd", "iout"])
-            started = start_time(columns["time"], columns["vdd"], columns["iout"], FLOOR)
+            # Report a converter that never starts by the record's length, a lower bound that fails the row
+            try:
+                started = start_time(columns["time"], columns["vdd"], columns["iout"], FLOOR)
+            except NotStarted as late:
+                print(f"startup {ramp}: {late}; reporting the record's length as a lower bound", file=sys.stderr)
+                started = late.bound
             print(f"start_{ramp}_us = {started * 1e6:.4g}")
             worst = max(worst, started)
     except MeasureError as error:

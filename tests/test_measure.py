@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from bazvi.measure import MeasureError, inl, read_columns, settling_time, start_time, tracking_error
+from bazvi.measure import MeasureError, NotStarted, inl, read_columns, settling_time, start_time, tracking_error
 
 # INL
 
@@ -126,12 +126,22 @@ def test_start_time_known():
     assert start_time(time, vdd, iout, 80e-6) == pytest.approx(11.51e-6, abs=0.02e-6)
 
 
-def test_start_time_refuses_low_or_dead_output():
+def test_start_time_bounds_a_dead_or_late_output():
+    # The record ends 100 us after t = 0 and VDD crosses 97 % at 9.7 us, so the bound is 90.3 us.
     time, vdd, iout = power_up(level=50e-6)
-    with pytest.raises(MeasureError):
+    with pytest.raises(NotStarted) as caught:
         start_time(time, vdd, iout, 80e-6)
-    with pytest.raises(MeasureError):
+    assert caught.value.bound == pytest.approx(90.3e-6, abs=0.02e-6)
+    time, vdd, iout = power_up(wake=95e-6)
+    with pytest.raises(NotStarted):
+        start_time(time, vdd, iout, 80e-6)
+
+
+def test_start_time_refuses_a_dead_supply():
+    time, vdd, iout = power_up()
+    with pytest.raises(MeasureError) as caught:
         start_time(time, np.zeros_like(time), iout, 80e-6)
+    assert not isinstance(caught.value, NotStarted)
 
 
 # Waveform files
