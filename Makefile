@@ -3,13 +3,13 @@ CONFIG := signoff/bazvi.toml
 OUT := build/signoff/work
 PYTHON := python3
 
-.PHONY: all demo test signoff blocks mirror
+.PHONY: all demo test signoff blocks netlists
 
 all: test
 
 # Trim a typical part and print its transfer and tracking error
 demo:
-	signoff sim $(CONFIG) fullscale zeroscale transfer --corner tt --out $(OUT)
+	signoff sim $(CONFIG) fullscale zeroscale transfer --corner tt --samples 0 --out $(OUT)
 
 # Run the project's own tests
 test:
@@ -25,6 +25,7 @@ blocks:
 		signoff sim $(CONFIG) $$bench --corner tt --out $(OUT)/$$bench || exit 1; \
 	done
 
-# Write the mirror netlist
-mirror:
+# Write the generated netlists
+netlists:
 	$(PYTHON) scripts/gen_mirror.py ip/bazvi_mirror.sp
+	$(PYTHON) scripts/gen_gain.py ip/bazvi_gain.sp

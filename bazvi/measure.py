@@ -32,6 +32,28 @@ def _times(time):
     return time
 
 
+def worst(figures):
+    """The largest of named figures, as (name, value); refuses an empty or non-finite set."""
+    if not figures:
+        raise MeasureError("no figures to pick a worst from")
+    if not all(np.isfinite(value) for value in figures.values()):
+        raise MeasureError(f"non-finite figure among {sorted(figures)}")
+    name = max(figures, key=lambda key: figures[key])
+    return name, float(figures[name])
+
+
+def full_scale_error(low, high, full_scale):
+    """Worst of |IOUT(1.0 V) + full scale| and |IOUT(2.0 V) - full scale|, as a share of full scale."""
+    if full_scale <= 0:
+        raise MeasureError("full scale must be positive")
+    return worst({"low": abs(low + full_scale), "high": abs(high - full_scale)})[1] / full_scale
+
+
+def largest_change(reference, values):
+    """Largest |value - reference| over the values."""
+    return worst({key: abs(value - reference) for key, value in values.items()})[1]
+
+
 def inl(vin, iout):
     """Largest deviation of IOUT from its least-squares line over the sweep."""
     vin, iout = _arrays(vin, iout)

@@ -7,14 +7,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bazvi.measure import MeasureError, read_columns, settling_time  # noqa: E402
+from bazvi.measure import MeasureError, read_columns, settling_time, worst  # noqa: E402
 
 EDGES_US = {"up_1v0": 20, "down_1v0": 40, "up_1v45": 80, "down_1v45": 100, "up_1v9": 140, "down_1v9": 160}
 WINDOW_US = 20
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    worst = 0.0
+    figures = {}
     try:
         for code in ("gt0", "gt31"):
             columns = read_columns(folder / f"settle_{code}.txt", ["iout"])
@@ -24,12 +24,15 @@ def main():
                 start, edge_s, end = (edge - 1) * 1e-6, edge * 1e-6, (edge + WINDOW_US) * 1e-6
                 window = (time >= start) & (time < end)
                 settled = settling_time(time[window], iout[window], edge_s)
-                print(f"settle_{code}_{name}_us = {settled * 1e6:.4g}")
-                worst = max(worst, settled)
+                figures[f"settle_{code}_{name}_us"] = settled * 1e6
+        slowest, value = worst(figures)
     except MeasureError as error:
         print(f"settle failed: {error}", file=sys.stderr)
         return 1
-    print(f"settle_us = {worst * 1e6:.4g}")
+    for name, figure in figures.items():
+        print(f"{name} = {figure:.4g}")
+    print(f"settle_us = {value:.4g}")
+    print(f"slowest step: {slowest}", file=sys.stderr)
     return 0
 
 if __name__ == "__main__":

@@ -7,14 +7,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bazvi.measure import MeasureError, NotStarted, read_columns, start_time  # noqa: E402
+from bazvi.measure import MeasureError, NotStarted, read_columns, start_time, worst  # noqa: E402
 
 FLOOR = 80e-6
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    worst = 0.0
+    figures = {}
     try:
         for ramp in ("10us", "1ms"):
             columns = read_columns(folder / f"startup_{ramp}.txt", ["vdd", "iout"])
@@ -24,12 +24,14 @@ def main():
             except NotStarted as late:
                 print(f"startup {ramp}: {late}; reporting the record's length as a lower bound", file=sys.stderr)
                 started = late.bound
-            print(f"start_{ramp}_us = {started * 1e6:.4g}")
-            worst = max(worst, started)
+            figures[f"start_{ramp}_us"] = started * 1e6
+        _, value = worst(figures)
     except MeasureError as error:
         print(f"startup failed: {error}", file=sys.stderr)
         return 1
-    print(f"start_us = {worst * 1e6:.4g}")
+    for name, figure in figures.items():
+        print(f"{name} = {figure:.4g}")
+    print(f"start_us = {value:.4g}")
     return 0
 
 

@@ -17,7 +17,7 @@ CENTRE = 1.5
 
 def fullscale(part, gt, zt):
     low, high = part.ends(gt, zt)
-    error = max(abs(low + FULL_SCALE), abs(high - FULL_SCALE)) / FULL_SCALE * 100
+    error = measure.full_scale_error(low, high, FULL_SCALE) * 100
     report(fs_error_pct=error, i_low_ua=low * 1e6, i_high_ua=high * 1e6)
 
 
@@ -28,9 +28,9 @@ def zeroscale(part, gt, zt):
 
 def zerodrift(part, gt, zt):
     reference = part.middle(gt, zt, temp=27)
-    moved = {temp: part.middle(gt, zt, temp=temp) - reference for temp in (0, 70)}
-    report(drift_ua=max(abs(change) for change in moved.values()) * 1e6,
-           drift_0c_ua=moved[0] * 1e6, drift_70c_ua=moved[70] * 1e6)
+    moved = {temp: part.middle(gt, zt, temp=temp) for temp in (0, 70)}
+    report(drift_ua=measure.largest_change(reference, moved) * 1e6,
+           drift_0c_ua=(moved[0] - reference) * 1e6, drift_70c_ua=(moved[70] - reference) * 1e6)
 
 
 def inl(part, gt, zt):

@@ -43,7 +43,9 @@ case Z1. "Bench row" means a row of ``signoff/bazvi.toml`` or of the locked limi
      - Major
      - No fully-on thick-oxide NMOS in the signal or bias path. The gain switches are native
        and the DAC is switched at its gates. The noise bench prints the gain resistors' own share.
-     - Row noise, gain block noise bench against 4kT/R.
+     - Row noise. Its bench prints the gain resistors' own share and fails if the .noise total
+       falls short of the devices' real shares; the DAC's decoding logic prints nan shares and
+       lowers nothing. Gain block noise bench against 4kT/R.
    * - R5
      - At ss, 0 C and 3.0 V the floating PMOS and its reference diode see 1.28 V of
        source-to-well bias, and the sink under the class-AB stack has 0.16 V.

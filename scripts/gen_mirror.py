@@ -12,6 +12,10 @@ UNITS = {
     "ncas": dict(w=10, l=1, why="wide and short, so IOUT can fall to 1.15 V at -100 uA"),
 }
 COPIES = 20
+HALVES = {
+    "PMOS": ("pmos", "pcas", "GP", "VCP", "VDD", "P"),
+    "NMOS": ("nmos", "ncas", "GN", "VCN", "VSS", "N"),
+}
 DIFFUSION = 0.29  # contacted source or drain length: licon.11 0.055 + contact 0.17 + licon.5c 0.06
 WIRE_FF = {"pd0": 5, "pdo": 60, "nd0": 5, "ndo": 60}
 
@@ -34,21 +38,15 @@ def netlist():
     for kind, size in UNITS.items():
         lines.append(f"* {kind} w={size['w']} l={size['l']}: {size['why']}")
 
-    # Write the PMOS half
-    lines += ["", "* PMOS push-pull unit and cascode into X",
-              device("MP0", "pd0", "GP", "VDD", "VDD", "pmos"),
-              device("MPC0", "X", "VCP", "pd0", "VDD", "pcas"),
-              "* PMOS output units and cascodes into IOUT"]
-    lines += [device(f"MP{unit}", "pdo", "GP", "VDD", "VDD", "pmos") for unit in range(1, COPIES + 1)]
-    lines += [device(f"MPC{unit}", "IOUT", "VCP", "pdo", "VDD", "pcas") for unit in range(1, COPIES + 1)]
-
-    # Write the NMOS half
-    lines += ["", "* NMOS push-pull unit and cascode into X",
-              device("MN0", "nd0", "GN", "VSS", "VSS", "nmos"),
-              device("MNC0", "X", "VCN", "nd0", "VSS", "ncas"),
-              "* NMOS output units and cascodes into IOUT"]
-    lines += [device(f"MN{unit}", "ndo", "GN", "VSS", "VSS", "nmos") for unit in range(1, COPIES + 1)]
-    lines += [device(f"MNC{unit}", "IOUT", "VCN", "ndo", "VSS", "ncas") for unit in range(1, COPIES + 1)]
+    # Write each half: push-pull unit into X, output units into IOUT
+    for half, (unit, cascode, gate, bias, rail, prefix) in HALVES.items():
+        lines += ["", f"* {half} push-pull unit and cascode into X",
+                  device(f"M{prefix}0", f"{prefix.lower()}d0", gate, rail, rail, unit),
+                  device(f"M{prefix}C0", "X", bias, f"{prefix.lower()}d0", rail, cascode),
+                  f"* {half} output units and cascodes into IOUT"]
+        lines += [device(f"M{prefix}{index}", f"{prefix.lower()}do", gate, rail, rail, unit) for index in range(1, COPIES + 1)]
+        lines += [device(f"M{prefix}C{index}", "IOUT", bias, f"{prefix.lower()}do", rail, cascode)
+                  for index in range(1, COPIES + 1)]
 
     # Add wire loads
     lines += ["", "* Estimated wire loads"]

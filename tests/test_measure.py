@@ -5,7 +5,36 @@ import math
 import numpy as np
 import pytest
 
-from bazvi.measure import MeasureError, NotStarted, inl, read_columns, settling_time, start_time, tracking_error
+from bazvi.measure import (MeasureError, NotStarted, full_scale_error, inl, largest_change, read_columns, settling_time,
+                           start_time, tracking_error, worst)
+
+# Worst picks
+
+
+def test_worst_in_both_orders():
+    assert worst({"a": 1.0, "b": 3.0}) == ("b", 3.0)
+    assert worst({"b": 3.0, "a": 1.0}) == ("b", 3.0)
+    with pytest.raises(MeasureError):
+        worst({})
+    with pytest.raises(MeasureError):
+        worst({"a": math.nan, "b": 1.0})
+
+
+def test_full_scale_error_takes_the_worse_end():
+    # -98 uA at 1.0 V is 2 uA off, +100.5 uA at 2.0 V is 0.5 uA off: 2 % of 100 uA either way round.
+    assert full_scale_error(-98e-6, 100.5e-6, 100e-6) == pytest.approx(0.02)
+    assert full_scale_error(-99.5e-6, 102e-6, 100e-6) == pytest.approx(0.02)
+    assert full_scale_error(-102e-6, 99.5e-6, 100e-6) == pytest.approx(0.02)
+    with pytest.raises(MeasureError):
+        full_scale_error(-98e-6, math.inf, 100e-6)
+
+
+def test_largest_change_in_both_orders_and_signs():
+    assert largest_change(1.0, {0: 1.3, 70: 0.5}) == pytest.approx(0.5)
+    assert largest_change(1.0, {0: 0.5, 70: 1.3}) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        largest_change(1.0, {})
+
 
 # INL
 
