@@ -125,3 +125,9 @@ class Part:
 def report(**figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
+
+
+def report_worst(name, figures):
+    """Print each figure, then the worst of them under name."""
+    _, value = measure.worst(figures)
+    report(**figures, **{name: value})

@@ -7,10 +7,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bazvi.measure import MeasureError, read_columns, settling_time, worst  # noqa: E402
+from bazvi.bench import report_worst  # noqa: E402
+from bazvi.measure import MeasureError, read_columns, settling_time  # noqa: E402
 
 EDGES_US = {"up_1v0": 20, "down_1v0": 40, "up_1v45": 80, "down_1v45": 100, "up_1v9": 140, "down_1v9": 160}
 WINDOW_US = 20
+
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -25,15 +27,12 @@ def main():
                 window = (time >= start) & (time < end)
                 settled = settling_time(time[window], iout[window], edge_s)
                 figures[f"settle_{code}_{name}_us"] = settled * 1e6
-        slowest, value = worst(figures)
+        report_worst("settle_us", figures)
     except MeasureError as error:
         print(f"settle failed: {error}", file=sys.stderr)
         return 1
-    for name, figure in figures.items():
-        print(f"{name} = {figure:.4g}")
-    print(f"settle_us = {value:.4g}")
-    print(f"slowest step: {slowest}", file=sys.stderr)
     return 0
+
 
 if __name__ == "__main__":
     sys.exit(main())

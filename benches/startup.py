@@ -7,7 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bazvi.measure import MeasureError, NotStarted, read_columns, start_time, worst  # noqa: E402
+from bazvi.bench import report_worst  # noqa: E402
+from bazvi.measure import MeasureError, NotStarted, read_columns, start_time  # noqa: E402
 
 FLOOR = 80e-6
 
@@ -25,13 +26,10 @@ def main():
                 print(f"startup {ramp}: {late}; reporting the record's length as a lower bound", file=sys.stderr)
                 started = late.bound
             figures[f"start_{ramp}_us"] = started * 1e6
-        _, value = worst(figures)
+        report_worst("start_us", figures)
     except MeasureError as error:
         print(f"startup failed: {error}", file=sys.stderr)
         return 1
-    for name, figure in figures.items():
-        print(f"{name} = {figure:.4g}")
-    print(f"start_us = {value:.4g}")
     return 0
 
 
