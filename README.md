@@ -65,9 +65,9 @@ a function that reads a part.
 Every figure below is from the schematic (no block is drawn yet) with junction areas and
 estimated wire loads, after one trim at 27 C and 3.3 V where the row asks for it. None comes
 from the model, which is not built yet. Each comes from the whole sign-off run
-`signoff run signoff/bazvi.toml -j 8` of 2026-12-25, which took 1 min 59 s on 8 cores; the worst
-value over the corners tt, ss_cold and ff_hot and the temperatures and supplies that the row
-names is given.
+`signoff run signoff/bazvi.toml -j 8` at commit 0e892a7 on 2026-12-25, which took 1 min 59 s on
+8 cores (13 CPU-minutes). The table gives the worst value over the corners tt, ss_cold and
+ff_hot and over the temperatures, supplies and mismatch samples that each row names.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -97,7 +97,7 @@ drift that no DAC current adds; the mismatch rows at 0 and 70 C show the trimmed
 full-scale temperature stretch row is missed by 0.02 % at ss_cold and 70 C: res_high_po rises
 about 2.4 % from 27 to 70 C and no gain compensation is built yet. zero_scale_dac_corners is
 the project's own row (see doc/design_review.rst, case Z1). The noise bench also prints the gain
-resistors' own share, 1.3 to 1.5 nA, and checks that no device lowers the .noise total.
+resistors' own share, about 1.3 nA at ss_cold, and checks that no device lowers the .noise total.
 
 Only `SIGNOFF PASS` is signed off. The run ends `SIGNOFF OPEN`, because the parts listed in
 `signoff/pending` are not built yet: the behavioural model and its agreement row, the drawn and
