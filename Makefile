@@ -11,8 +11,13 @@ all: test
 demo:
 	signoff sim $(CONFIG) fullscale zeroscale transfer --corner tt --samples 0 --out $(OUT)
 
+# Install the Python packages the tests import
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
 # Run the project's own tests
-test:
+test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
 # Sign off the whole configuration

@@ -20,14 +20,17 @@ case Z1. "Bench row" means a row of ``signoff/bazvi.toml`` or of the locked limi
        230 kHz and, with 20 to 40 pF of mirror gate on GP and GN, the second pole near 360 kHz.
        The loop has about 0 degrees of margin at tt, 0.5 uA idle.
      - Blocker
-     - The dominant pole sits at GP and GN. Miller capacitors from X stay at or below 0.5 pF
-       with nulling resistors, C_X at or below 1 pF, and gm1 is degenerated to 10 to 25 uS.
+     - The dominant pole sits at GP and GN. The plan allowed Miller capacitors of up to 0.5 pF
+       from X; the built amplifier has none, since 0.3 pF already cost 13 degrees at full scale,
+       and steadies full scale with 10 pF of MIM from GP to GN instead. The margin needs C_X at
+       or below about 0.6 pF, and gm1 came out at 33 uS against the planned 10 to 25 uS, so
+       that the unity-gain frequency at ff_hot idle stays above 150 kHz.
      - Row phase_margin (stability bench, VIN 1.0, 1.5 and 2.0 V at GT 0 and 31), row settling.
    * - R2
      - The mirror copies the capacitor current at X, so 5 to 20 pF there makes IOUT lead VIN
        by 0.7 us or more, and a 25 kHz full-scale sine tracks 11 to 25 uA off.
      - Blocker
-     - As R1. The model carries the s C_X R term.
+     - As R1. C_X is about 0.1 pF. The model, not built yet, is to carry the s C_X R term.
      - Rows function_typical and function (transfer bench). The tracking measurement fits a lag
        only, and its test shows that a lead is not fitted away.
    * - R3

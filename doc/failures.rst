@@ -4,6 +4,17 @@ Design failures
 Each entry gives what failed, its cause and the fix. Bench and tool traps that cost a run are
 kept too, since they would cost the next one again.
 
+Benches
+-------
+
+- The stability bench could not combine its two injection runs: ngspice read
+  ``$voltage_run.tv`` as one variable name. Fix: ``{$voltage_run}.tv``. The double-injection
+  formula was first checked on a two-pole loop with a known margin of 66.8 degrees.
+- A planted start-up fault, which leaves the converter dead, made the start-up bench exit
+  without a figure, which a sign-off run counts as no catch. Cause: the measurement refused a
+  record in which IOUT never settled. Fix: such a record reports its own length after the
+  supply crossing, a lower bound that fails the row.
+
 Gain-trim string
 ----------------
 

@@ -69,28 +69,28 @@ from the model, which is not built yet. Each comes from the whole sign-off run
 8 cores (13 CPU-minutes). The table gives the worst value over the corners tt, ss_cold and
 ff_hot and over the temperatures, supplies and mismatch samples that each row names.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| full_scale | max 2 % | 0.8 % | ss_cold temp=27 vdd=3.0 | met |
-| full_scale_mismatch | max 2 % | 0.724 % | tt temp=27 sample 9 | met |
-| zero_scale | max 2 uA | 0.0011 uA | ff_hot temp=70 | met |
-| zero_scale_mismatch | max 2 uA | 0.366 uA | tt temp=70 sample 1 | met |
-| zero_scale_dac_corners | max 2 uA | 0.445 uA | ff_hot temp=27 sample 1 | met |
-| inl | max 1 uA | 0.105 uA | ss_cold | met |
-| settling | max 10 us | 4.31 us | ss_cold | met |
-| phase_margin | min 55 deg | 68.9 deg | tt | met |
-| noise | max 50 nA | 5.31 nA | ss_cold temp=70 | met |
-| quiescent | max 60 uA | 33.4 uA | tt | met |
-| function_typical | max 4 uA | 2.73 uA | tt | met |
-| function | max 8 uA | 3.7 uA | ss_cold | met |
-| startup | max 50 us | 5.9 us | ss_cold | met |
-| model_agreement | max 0.5 % | no figure | - | not measured |
-| full_scale_temperature | max 3 % | 3.02 % | ss_cold temp=70 | missed (stretch) |
-| zero_drift | max 0.5 uA | 0.00037 uA | ff_hot | met (stretch) |
-| zero_untrimmed | no limit | -0.00057 uA | tt | measured (stretch) |
-| zero_untrimmed_mean | no limit | 0.0885 uA | tt, mean of 20 samples | measured (stretch) |
-| zero_untrimmed_sigma | no limit | 0.335 uA | tt, sigma of 20 samples | measured (stretch) |
-| mirror_area | no limit | no figure | - | not measured (stretch) |
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| full_scale | max 2 % | 0.8 % | ss_cold temp=27 vdd=3.0 | schematic | met |
+| full_scale_mismatch | max 2 % | 0.724 % | tt temp=27 sample 9 | schematic | met |
+| zero_scale | max 2 uA | 0.0011 uA | ff_hot temp=70 | schematic | met |
+| zero_scale_mismatch | max 2 uA | 0.366 uA | tt temp=70 sample 1 | schematic | met |
+| zero_scale_dac_corners | max 2 uA | 0.445 uA | ff_hot temp=27 sample 1 | schematic | met |
+| inl | max 1 uA | 0.105 uA | ss_cold | schematic | met |
+| settling | max 10 us | 4.31 us | ss_cold | schematic | met |
+| phase_margin | min 55 deg | 68.9 deg | tt | schematic | met |
+| noise | max 50 nA | 5.31 nA | ss_cold temp=70 | schematic | met |
+| quiescent | max 60 uA | 33.4 uA | tt | schematic | met |
+| function_typical | max 4 uA | 2.73 uA | tt | schematic | met |
+| function | max 8 uA | 3.7 uA | ss_cold | schematic | met |
+| startup | max 50 us | 5.9 us | ss_cold | schematic | met |
+| model_agreement | max 0.5 % | no figure | - | - | not measured |
+| full_scale_temperature | max 3 % | 3.02 % | ss_cold temp=70 | schematic | missed (stretch) |
+| zero_drift | max 0.5 uA | 0.00037 uA | ff_hot | schematic | met (stretch) |
+| zero_untrimmed | no limit | -0.00057 uA | tt | schematic | measured (stretch) |
+| zero_untrimmed_mean | no limit | 0.0885 uA | tt, mean of 20 samples | schematic | measured (stretch) |
+| zero_untrimmed_sigma | no limit | 0.335 uA | tt, sigma of 20 samples | schematic | measured (stretch) |
+| mirror_area | no limit | no figure | - | - | not measured (stretch) |
 
 zero_drift is measured on the nominal part, where the zero code stays 0, so it shows only the
 drift that no DAC current adds; the mismatch rows at 0 and 70 C show the trimmed parts. The
@@ -111,7 +111,7 @@ and Python 3 with numpy and pytest (`requirements.txt`).
 | Command | What it does |
 |---|---|
 | `make demo` | trims a typical part and prints its full-scale and zero-scale errors and its 25 kHz tracking error, through `signoff sim` |
-| `make test` | runs the project's tests (solver, measurements) |
+| `make test` | installs pytest if needed and runs the project's tests (trim solver, measurements, generated and copied netlists) |
 | `make signoff` | runs the whole sign-off |
 | `make blocks` | runs every block bench at the typical corner |
 
