@@ -14,13 +14,13 @@ ALLOWED_SHORTFALL = 0.01
 
 
 def device_totals(text):
-    """Each device's integrated output noise in volts, or nan where ngspice printed none."""
+    """Each device's integrated output noise in volts; ngspice prints -nan for a negative share."""
     totals = {}
     for mos, other, value in DEVICE_TOTAL.findall(text):
         name = mos or other
         if PART_SUFFIX.search(name):
             continue
-        totals[name] = float(value) if re.fullmatch(r"[-+]?[\d.]+(e[-+]?\d+)?", value, re.I) else math.nan
+        totals[name] = float(value)
     return totals
 
 

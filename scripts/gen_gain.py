@@ -69,7 +69,6 @@ def netlist():
         lines += [f"XDP{bit} g{bit} GT{bit} VDD VDD {DRIVER_P}", f"XDN{bit} g{bit} GT{bit} VSS VSS {DRIVER_N}"]
 
     # Add wire loads
-    loads.sort(key=lambda load: (not load[0].startswith("rb"), -int(load[0][1]) if load[0][0] == "s" else 0))
     loads += [(f"n{bit}", WIRE_FF["switch"]) for bit in range(1, SEGMENT_BITS + 1)]
     loads += [(f"g{bit}", WIRE_FF["gate"]) for bit in range(SEGMENT_BITS)]
     lines += ["", "* Estimated wire loads"] + [f"Cw_{net} {net} VSS {femto}f" for net, femto in loads]

@@ -40,13 +40,15 @@ def netlist():
 
     # Write each half: push-pull unit into X, output units into IOUT
     for half, (unit, cascode, gate, bias, rail, prefix) in HALVES.items():
+        push, output = f"{prefix.lower()}d0", f"{prefix.lower()}do"
         lines += ["", f"* {half} push-pull unit and cascode into X",
-                  device(f"M{prefix}0", f"{prefix.lower()}d0", gate, rail, rail, unit),
-                  device(f"M{prefix}C0", "X", bias, f"{prefix.lower()}d0", rail, cascode),
+                  device(f"M{prefix}0", push, gate, rail, rail, unit),
+                  device(f"M{prefix}C0", "X", bias, push, rail, cascode),
                   f"* {half} output units and cascodes into IOUT"]
-        lines += [device(f"M{prefix}{index}", f"{prefix.lower()}do", gate, rail, rail, unit) for index in range(1, COPIES + 1)]
-        lines += [device(f"M{prefix}C{index}", "IOUT", bias, f"{prefix.lower()}do", rail, cascode)
-                  for index in range(1, COPIES + 1)]
+        for index in range(1, COPIES + 1):
+            lines += [device(f"M{prefix}{index}", output, gate, rail, rail, unit)]
+        for index in range(1, COPIES + 1):
+            lines += [device(f"M{prefix}C{index}", "IOUT", bias, output, rail, cascode)]
 
     # Add wire loads
     lines += ["", "* Estimated wire loads"]
