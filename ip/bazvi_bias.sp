@@ -78,17 +78,46 @@ XMNS sum sum VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.5
 XMNO kd sum VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNOC IB_DAC nc kd VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VCN leg, 0.5 uA: diode plus 225 kohm
+* VCN leg, 0.5 uA: diode plus 375 kohm
+* 375 kohm holds the NMOS units 0.15 V above VDSAT at ss, 0 C and 7 uA
 XMPN VCN pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRV1 VCN rv1 VSS sky130_fd_pr__res_high_po w=1.41 l=330
 XRV2 rv1 rv2 VSS sky130_fd_pr__res_high_po w=1.41 l=330
-XRV3 rv2 vcnd VSS sky130_fd_pr__res_high_po w=1.41 l=330
+XRV3 rv2 rv3 VSS sky130_fd_pr__res_high_po w=1.41 l=330
+XRV4 rv3 rv4 VSS sky130_fd_pr__res_high_po w=1.41 l=330
+XRV5 rv4 vcnd VSS sky130_fd_pr__res_high_po w=1.41 l=330
 * long diode: strong inversion keeps VGS flat over corners
 XMNV vcnd vcnd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VCP leg, 0.5 uA: PMOS diode from VDD
-XMNP VCP nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPV VCP VCP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=20 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* VCP replica, 1 uA
+* VDD - VCP = I R + VSG of a cascode copy at the output cascodes' full-scale
+* density, so the output units keep about I R = 0.6 V across them. The current is
+* five IB_DAC sums, whose drift and corner spread cancel that of R within 7 %;
+* a diode on the core current let the units' VSD run from 0.33 to 0.61 V.
+* shares 5 x the IB_DAC shares: about 0.5 uA each
+XMPRP xrp pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.9 l=20 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMPRPC rsum pb xrp VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPRC xrc cd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.9 l=20 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMPRCC rsum pb xrc VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* sum diode and its 1:1 sink, w=5 l=8 for matching
+XMNR rsum rsum VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNRO kr rsum VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNROC VCP nc kr VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* R, 825 kohm in twelve strips
+XRD1 VDD rd1 VSS sky130_fd_pr__res_high_po w=1.41 l=297
+XRD2 rd1 rd2 VSS sky130_fd_pr__res_high_po w=1.41 l=297
+XRD3 rd2 rd3 VSS sky130_fd_pr__res_high_po w=1.41 l=297
+XRD4 rd3 rd4 VSS sky130_fd_pr__res_high_po w=1.41 l=297
+XRD5 rd4 rd5 VSS sky130_fd_pr__res_high_po w=1.41 l=297
+XRD6 rd5 rd6 VSS sky130_fd_pr__res_high_po w=1.41 l=297
+XRD7 rd6 rd7 VSS sky130_fd_pr__res_high_po w=1.41 l=297
+XRD8 rd7 rd8 VSS sky130_fd_pr__res_high_po w=1.41 l=297
+XRD9 rd8 rd9 VSS sky130_fd_pr__res_high_po w=1.41 l=297
+XRD10 rd9 rd10 VSS sky130_fd_pr__res_high_po w=1.41 l=297
+XRD11 rd10 rd11 VSS sky130_fd_pr__res_high_po w=1.41 l=297
+XRD12 rd11 rdp VSS sky130_fd_pr__res_high_po w=1.41 l=297
+* cascode copy w=6.8 l=1: the w=40 cascode's density at 6 uA, bulk at VDD as theirs
+XMPV VCP VCP rdp VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.8 l=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
 
 * Wire loads
 CW1 pa VSS 5f
@@ -110,4 +139,9 @@ CW16 xsc VSS 1f
 CW17 sum VSS 3f
 CW18 kd VSS 2f
 CW19 vcnd VSS 2f
+CW20 rsum VSS 3f
+CW21 kr VSS 2f
+CW22 rdp VSS 5f
+CW23 xrp VSS 1f
+CW24 xrc VSS 1f
 .ends bazvi_bias

@@ -32,6 +32,12 @@ def test_generated_netlist_is_current(script, target):
     assert load_script(script).netlist() == (ROOT / "ip" / f"{target}.sp").read_text()
 
 
+def test_amplifier_references_follow_the_mirror_units():
+    print("renewing the class-AB reference units of bazvi_amp from the mirror's unit table")
+    text = (ROOT / "ip" / "bazvi_amp.sp").read_text()
+    assert load_script("gen_mirror").amplifier(text) == text
+
+
 def test_stability_deck_rebuilds_the_top_level():
     # The stability deck copies ip/bazvi.sp with Tian's probe between the mirror's X pin and X.
     top = body_lines(re.search(r"(?s)\.subckt bazvi .*?\n(.*)\.ends", (ROOT / "ip" / "bazvi.sp").read_text())[1])
