@@ -49,6 +49,9 @@ class Part:
             lines.append(f".param vdd={vdd}")
         codes = {f"gt{bit}": level for bit, level in enumerate(gt_pins(gt))}
         codes |= {f"zt{bit}": level for bit, level in enumerate(zt_pins(zt))}
+        # Run every deck on one thread
+        start = body.index(".control") + 1
+        body = [*body[:start], "set num_threads=1", *body[start:]]
         lines += [f".include {self.netlist}", f".include {ROOT / 'benches' / 'harness.sp'}",
                   ".param " + " ".join(f"{name}={level}" for name, level in codes.items()),
                   "vdd VDD 0 {vdd}", *body, ".end", ""]

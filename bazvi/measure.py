@@ -117,6 +117,90 @@ def tracking_error(time, vin, iout, gain, centre, period, delays=(0.0, 2e-6), po
     return best
 
 
+def _whole_periods(time, period, points):
+    """Uniform grid over the whole periods after the first, as (grid, count of periods)."""
+    if not period > 0:
+        raise MeasureError("the period must be positive")
+    if points < 2 or points & (points - 1):
+        raise MeasureError(f"{points} points per record is not a power of two")
+    count = int(np.floor((time[-1] - time[0]) / period - 1 + 1e-6))
+    if count < 1:
+        raise MeasureError(f"the record holds {(time[-1] - time[0]) / period:.4f} periods, at least 2 needed")
+    start = time[0] + period
+    # Refuse a coarse record, since interpolating it would add its own distortion
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    last = min(int(np.searchsorted(time, start + count * period)), time.size - 1)
+    step = float(np.max(np.diff(time[first:last + 1])))
+    if step > period / 100:
+        raise MeasureError(f"the record's step of {step:.3g} s exceeds a hundredth of the period")
+    grid = start + np.arange(points) * (count * period / points)
+    return grid, count
+
+
+def tracking_residue(time, vin, iout, period, centre, least_gain, delays=(0.0, 2e-6), points=4096, steps=201):
+    """Largest |IOUT(t) - g (VIN(t - d) - centre) - c| over the whole periods after the first, with g, c, d fitted.
+
+    g and c are least-squares at each d, and d in delays minimises the rms residue. A fitted gain below
+    least_gain means that IOUT does not follow VIN, and is refused. Returns (residue, gain, offset, delay).
+    """
+    time, vin, iout = _arrays(time, vin, iout)
+    _times(time)
+    grid, _ = _whole_periods(time, period, points)
+    if grid[0] - delays[1] < time[0]:
+        raise MeasureError("the first period is shorter than the longest delay")
+    current = np.interp(grid, time, iout)
+
+    # Fit gain and offset at one delay
+    def fit(delay):
+        drive = np.interp(grid - delay, time, vin) - centre
+        if np.ptp(drive) == 0:
+            raise MeasureError("VIN does not move")
+        basis = np.column_stack([drive, np.ones_like(drive)])
+        (gain, offset), *_ = np.linalg.lstsq(basis, current, rcond=None)
+        residue = current - gain * drive - offset
+        return float(np.sqrt(np.mean(residue ** 2))), float(gain), float(offset), residue
+
+    # Scan the delays, then narrow the best bracket by golden sections
+    scan = np.linspace(delays[0], delays[1], steps)
+    best = int(np.argmin([fit(delay)[0] for delay in scan]))
+    low, high = scan[max(best - 1, 0)], scan[min(best + 1, steps - 1)]
+    ratio = (np.sqrt(5) - 1) / 2
+    while high - low > 1e-12:
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if fit(left)[0] <= fit(right)[0]:
+            high = right
+        else:
+            low = left
+    delay = (low + high) / 2
+    _, gain, offset, residue = fit(delay)
+    if not gain >= least_gain:
+        raise MeasureError(f"fitted gain {gain:.4g} is below {least_gain:.4g}: IOUT does not follow VIN")
+    return float(np.max(np.abs(residue))), gain, offset, float(delay)
+
+
+def harmonic_distortion(time, signal, period, points=4096, harmonics=10):
+    """THD of the signal in dB over harmonics 2 to harmonics, with H2 and H3 in dBc.
+
+    The whole periods after the first are resampled on a uniform grid, so that harmonic k of a record
+    of M periods falls in bin k M. Returns (thd, h2, h3).
+    """
+    time, signal = _arrays(time, signal)
+    _times(time)
+    grid, count = _whole_periods(time, period, points)
+    if harmonics < 3 or harmonics * count >= points // 2:
+        raise MeasureError(f"harmonic {harmonics} of {count} periods does not fit below {points // 2} bins")
+    # Read the bins at multiples of the period count
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, signal)))
+    levels = spectrum[count * np.arange(1, harmonics + 1)]
+    fundamental = levels[0]
+    # Refuse a record whose power lies off the fundamental, since its period is wrong or it has no signal
+    if not fundamental ** 2 > 0.5 * np.sum(spectrum[1:] ** 2):
+        raise MeasureError("the fundamental carries under half the power: wrong period or no signal")
+    share = levels[1:] / fundamental
+    thd = 10 * np.log10(np.sum(share ** 2))
+    return float(thd), float(20 * np.log10(share[0])), float(20 * np.log10(share[1]))
+
+
 def start_time(time, vdd, iout, floor, crossing=0.97, band=0.01, settled_share=0.8):
     """Time from VDD crossing a share of its final value until IOUT stays within band of its settled value."""
     time, vdd, iout = _arrays(time, vdd, iout)

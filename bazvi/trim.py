@@ -11,7 +11,9 @@ GT_RANGE = range(0, 32)
 Z_RANGE = range(-15, 16)
 
 # Targets and plausibility bounds
-SPAN_TARGET = 200e-6
+# Aim the span 0.5 % high at 27 C. The trimmed gain rises 1.25 % to 0 C and falls 2.2 % to
+# 70 C with the resistor, so this centres the full-scale error over temperature.
+SPAN_TARGET = 201e-6
 SPAN_ACCEPTED = (150e-6, 270e-6)
 SPAN_TOLERANCE = 0.01
 LSB_NOMINAL = 0.5e-6
@@ -187,7 +189,8 @@ def solve(readings):
     # Check the final gain
     span = current[0]
     if abs(span / SPAN_TARGET - 1) > SPAN_TOLERANCE:
-        raise TrimRefused(f"the trimmed span is {span * 1e6:.1f} uA, more than {SPAN_TOLERANCE:.0%} from 200 uA")
+        raise TrimRefused(f"the trimmed span is {span * 1e6:.1f} uA, more than {SPAN_TOLERANCE:.0%} "
+                          f"from its target of {SPAN_TARGET * 1e6:g} uA")
     if unused := set(replay.pairs) - replay.used:
         raise TrimRefused(f"readings at codes the trim never asked for: {sorted(unused)}")
     return Step(gt, zt, done=True)

@@ -8,6 +8,7 @@ vdd VDD 0 {vdd}
 vin_drive vin_drive 0 dc 1.5
 
 .control
+set num_threads=1
 tran 200n 200u
 meas tran idd_mean avg i(vdd) from=150u to=200u
 let idd_ua = -idd_mean*1e6

@@ -11,6 +11,7 @@ vdd VDD 0 {vdd}
 vin_drive vin_drive 0 dc 1.5 ac 1
 
 .control
+set num_threads=1
 noise v(iout_load) vin_drive lin 2500 10 25k 1
 setplot noise2
 let noise_na = onoise_total/5k*1e9

@@ -12,6 +12,7 @@ vin_drive vin_drive 0 pwl(0 1.0 20u 1.0 20.05u 1.1 40u 1.1 40.05u 1.0 60u 1.0 60
 + 160u 2.0 160.05u 1.9 180u 1.9)
 
 .control
+set num_threads=1
 save i(vam)
 tran 20n 180u 0 20n
 wrdata settle_gt0.txt i(vam)

@@ -28,6 +28,7 @@ cw_ib_dac ib_dac VSS 10f
 cw_iout IOUT VSS 30f
 
 .control
+set num_threads=1
 let pm_worst = 1000
 let ugf_lowest = 1e12
 foreach code 0 1

@@ -10,6 +10,7 @@ vdd VDD 0 pwl(0 0 1u 0 {1u+ramp} {vdd})
 vin_drive vin_drive 0 dc 2.0
 
 .control
+set num_threads=1
 save v(vdd) i(vam)
 tran 50n 200u 0 50n uic
 wrdata startup_10us.txt v(vdd) i(vam)

@@ -43,6 +43,12 @@ def transfer(part, gt, zt):
     time, vin, iout = part.sine(gt, zt, frequency)
     error, delay = measure.tracking_error(time, vin, iout, GAIN, CENTRE, 1 / frequency)
     report(track_error_ua=error * 1e6, delay_us=delay * 1e6)
+    # Fit gain, offset and lag, refusing a gain under half the ideal
+    residue, gain, offset, lag = measure.tracking_residue(time, vin, iout, 1 / frequency, CENTRE, GAIN / 2)
+    report(track_residue_ua=residue * 1e6, fit_gain_uav=gain * 1e6, fit_offset_ua=offset * 1e6, fit_delay_us=lag * 1e6)
+    # Read the harmonics of IOUT
+    thd, h2, h3 = measure.harmonic_distortion(time, iout, 1 / frequency)
+    report(thd_db=thd, h2_dbc=h2, h3_dbc=h3)
 
 
 BENCHES = {"fullscale": fullscale, "zeroscale": zeroscale, "zerodrift": zerodrift, "inl": inl, "transfer": transfer}

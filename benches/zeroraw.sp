@@ -8,6 +8,7 @@ vdd VDD 0 {vdd}
 vin_drive vin_drive 0 dc 1.5
 
 .control
+set num_threads=1
 op
 let zs_raw_ua = i(vam)*1e6
 print zs_raw_ua

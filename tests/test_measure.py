@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from bazvi.measure import (MeasureError, NotStarted, full_scale_error, inl, largest_change, read_columns, settling_time,
-                           start_time, tracking_error, worst)
+from bazvi.measure import (MeasureError, NotStarted, full_scale_error, harmonic_distortion, inl, largest_change,
+                           read_columns, settling_time, start_time, tracking_error, tracking_residue, worst)
 
 # Worst picks
 
@@ -137,6 +137,166 @@ def test_tracking_refuses_short_record():
     time, vin, iout, period = sine(0.0, periods=1)
     with pytest.raises(MeasureError):
         tracking_error(time, vin, iout, 200e-6, 1.5, period)
+
+
+# Tracking residue and THD
+
+
+def record(periods=3, points=2000, ragged=False):
+    """Time over whole 25 kHz periods, uneven like a simulator's when ragged."""
+    period = 1 / 25e3
+    time = np.linspace(0, periods * period, periods * points + 1)
+    if ragged:
+        # Move the inner points by up to a third of a step
+        shift = np.random.default_rng(7).uniform(-1 / 3, 1 / 3, time.size - 2)
+        time[1:-1] += shift * (time[1] - time[0])
+    return time, period
+
+
+def distorted(time, delay=0.4e-6, gain=190e-6, offset=3e-6, h2=0.0, h3=0.0):
+    """VIN and an IOUT that lags it, with harmonics in uA of the lagged phase."""
+    phase = 2 * np.pi * 25e3 * (time - delay)
+    vin = 1.5 + 0.5 * np.sin(2 * np.pi * 25e3 * time)
+    iout = gain * 0.5 * np.sin(phase) + offset + h2 * 1e-6 * np.cos(2 * phase) + h3 * 1e-6 * np.sin(3 * phase)
+    return vin, iout
+
+
+def test_residue_known_answer():
+    # A third harmonic is orthogonal to the fit over whole periods, so it is the residue and its peak.
+    print("fitting a lagged, scaled, offset sine with 1 uA of H3")
+    time, period = record(ragged=True)
+    vin, iout = distorted(time, h3=1.0)
+    residue, gain, offset, delay = tracking_residue(time, vin, iout, period, 1.5, 100e-6)
+    assert residue == pytest.approx(1e-6, rel=2e-3)
+    assert gain == pytest.approx(190e-6, rel=1e-4)
+    assert offset == pytest.approx(3e-6, abs=1e-9)
+    assert delay == pytest.approx(0.4e-6, abs=1e-9)
+
+
+def test_residue_scales_and_keeps_signs():
+    print("fitting 2 uA of H3, a negative offset and a longer lag")
+    time, period = record()
+    vin, iout = distorted(time, delay=1.2e-6, offset=-3e-6, h3=2.0)
+    residue, gain, offset, delay = tracking_residue(time, vin, iout, period, 1.5, 100e-6)
+    assert residue == pytest.approx(2e-6, rel=2e-3)
+    assert offset == pytest.approx(-3e-6, abs=1e-9)
+    assert delay == pytest.approx(1.2e-6, abs=1e-9)
+
+
+def test_residue_ignores_absolute_gain():
+    print("checking that a 5 % gain error leaves no residue")
+    time, period = record()
+    vin, iout = distorted(time, gain=210e-6)
+    residue, gain, _, _ = tracking_residue(time, vin, iout, period, 1.5, 100e-6)
+    assert residue < 1e-9
+    assert gain == pytest.approx(210e-6, rel=1e-6)
+
+
+def test_residue_skips_the_first_period():
+    print("checking that a 50 uA kick in the first period is left out")
+    time, period = record()
+    vin, iout = distorted(time, h3=1.0)
+    iout = iout + np.where(time < 0.9 * period, 50e-6, 0.0)
+    assert tracking_residue(time, vin, iout, period, 1.5, 100e-6)[0] == pytest.approx(1e-6, rel=2e-3)
+
+
+def test_residue_does_not_fit_a_lead():
+    # A 0.7 us lead fitted at no lag leaves 95 uA x 2 sin(pi x 25 kHz x 0.7 us) = 10.4 uA at the peaks.
+    print("checking that a lead is not fitted as a lag")
+    time, period = record()
+    vin, iout = distorted(time, delay=-0.7e-6)
+    residue, _, _, delay = tracking_residue(time, vin, iout, period, 1.5, 100e-6)
+    assert delay == pytest.approx(0.0, abs=1e-9)
+    assert 9e-6 < residue < 11e-6
+
+
+def test_residue_refuses_a_swapped_sign_or_a_dead_output():
+    print("refusing an inverted and a flat IOUT")
+    time, period = record()
+    vin, iout = distorted(time)
+    with pytest.raises(MeasureError):
+        tracking_residue(time, vin, -iout, period, 1.5, 100e-6)
+    with pytest.raises(MeasureError):
+        tracking_residue(time, vin, np.full_like(iout, 3e-6), period, 1.5, 100e-6)
+
+
+def test_residue_refuses_garbled_records():
+    print("refusing short, coarse, non-finite and unequal records")
+    time, period = record()
+    vin, iout = distorted(time)
+    short = time < 1.9 * period
+    with pytest.raises(MeasureError):
+        tracking_residue(time[short], vin[short], iout[short], period, 1.5, 100e-6)
+    coarse, _ = record(points=50)
+    with pytest.raises(MeasureError):
+        tracking_residue(coarse, *distorted(coarse), period, 1.5, 100e-6)
+    broken = iout.copy()
+    broken[3000] = math.nan
+    with pytest.raises(MeasureError):
+        tracking_residue(time, vin, broken, period, 1.5, 100e-6)
+    with pytest.raises(MeasureError):
+        tracking_residue(time, vin[:-1], iout, period, 1.5, 100e-6)
+    with pytest.raises(MeasureError):
+        tracking_residue(time[::-1], vin, iout, period, 1.5, 100e-6)
+    with pytest.raises(MeasureError):
+        tracking_residue(time, np.full_like(vin, 1.5), iout, period, 1.5, 100e-6)
+
+
+@pytest.mark.parametrize("periods", [3, 4])
+@pytest.mark.parametrize("ragged", [False, True])
+def test_thd_of_one_percent_third(periods, ragged):
+    # 1 % of H3 on a 100 uA sine is -40 dB, with any number of whole periods and an uneven time step.
+    print(f"reading 1 % of H3 over {periods} periods, ragged {ragged}")
+    time, period = record(periods, ragged=ragged)
+    _, iout = distorted(time, gain=200e-6, h3=1.0)
+    thd, h2, h3 = harmonic_distortion(time, iout, period)
+    assert thd == pytest.approx(-40.0, abs=0.01)
+    assert h3 == pytest.approx(-40.0, abs=0.01)
+    assert h2 < -150
+
+
+def test_thd_scales_and_keeps_the_harmonics_apart():
+    # 2 % of H3 is -33.98 dB; 1 % of H2 with 0.5 % of H3 is -40 and -46.02 dBc, -39.03 dB in all.
+    print("reading 2 % of H3, then H2 and H3 in both orders")
+    time, period = record()
+    assert harmonic_distortion(time, distorted(time, gain=200e-6, h3=-2.0)[1], period)[0] == pytest.approx(
+        -33.98, abs=0.01)
+    thd, h2, h3 = harmonic_distortion(time, distorted(time, gain=200e-6, h2=1.0, h3=0.5)[1], period)
+    assert (thd, h2, h3) == pytest.approx((-39.03, -40.0, -46.02), abs=0.01)
+    thd, h2, h3 = harmonic_distortion(time, distorted(time, gain=200e-6, h2=0.5, h3=1.0)[1], period)
+    assert (thd, h2, h3) == pytest.approx((-39.03, -46.02, -40.0), abs=0.01)
+
+
+def test_thd_skips_the_first_period():
+    print("checking that a start-up step in the first period is left out")
+    time, period = record()
+    _, iout = distorted(time, gain=200e-6, h3=1.0)
+    iout = iout + np.where(time < 0.9 * period, 50e-6, 0.0)
+    assert harmonic_distortion(time, iout, period)[0] == pytest.approx(-40.0, abs=0.01)
+
+
+def test_thd_refuses_garbled_records():
+    print("refusing short, coarse, flat, mistimed and non-finite records and a bad grid")
+    time, period = record()
+    _, iout = distorted(time, gain=200e-6, h3=1.0)
+    short = time < 1.9 * period
+    with pytest.raises(MeasureError):
+        harmonic_distortion(time[short], iout[short], period)
+    coarse, _ = record(points=50)
+    with pytest.raises(MeasureError):
+        harmonic_distortion(coarse, distorted(coarse)[1], period)
+    with pytest.raises(MeasureError):
+        harmonic_distortion(time, np.zeros_like(iout), period)
+    with pytest.raises(MeasureError):
+        harmonic_distortion(time, iout, period / 3)
+    broken = iout.copy()
+    broken[4000] = math.inf
+    with pytest.raises(MeasureError):
+        harmonic_distortion(time, broken, period)
+    with pytest.raises(MeasureError):
+        harmonic_distortion(time, iout, period, points=3000)
+    with pytest.raises(MeasureError):
+        harmonic_distortion(time, iout, -period)
 
 
 # Start-up

@@ -24,21 +24,34 @@ def readings_of(read, codes):
 
 
 def test_nominal_part_keeps_nominal_codes():
-    # Span 20/100.2k = 199.6 uA; (199.6/200 x 100.2k - 82k)/1.4k = 12.86, so GT stays 13.
+    # Span 20/100.2k = 199.60 uA; (199.60/201 x 100.2k - 82k)/1.4k = 12.50, so GT stays 13.
+    # One step down would give 202.43 uA, 1.43 uA from the target against 1.40 uA at GT = 13.
     print("trimming a nominal part")
     assert trim(part()) == Step(13, 0, done=True)
 
 
 def test_low_sheet_part():
-    # Sheet 0.852: span 234.3 uA, GT = (1.1714 x 100.2k - 82k)/1.4k = 25.27 -> 25, span 200.6 uA.
+    # Sheet 0.852: span 234.3 uA, GT = (1.1656 x 100.2k - 82k)/1.4k = 24.85 -> 25, span 200.6 uA.
     # Midpoint -3.2 uA: z = round(6.4) = 6 leaves -0.2 uA, inside half a step.
     assert trim(part(sheet=0.852, offset=-3.2e-6)) == Step(25, 6, done=True)
 
 
 def test_high_sheet_part_sources_current():
-    # Sheet 1.138: span 175.4 uA, GT = (0.8770 x 100.2k - 82k)/1.4k = 4.19 -> 4.
+    # Sheet 1.138: span 175.4 uA, GT = (0.8726 x 100.2k - 82k)/1.4k = 3.88 -> 4.
     # Midpoint +2.6 uA: z = round(-5.2) = -5 leaves +0.1 uA.
     assert trim(part(sheet=1.138, offset=2.6e-6)) == Step(4, -5, done=True)
+
+
+def test_high_sheet_part_halfway_between_codes():
+    # Sheet 1.12724 puts the ideal code at (20/(1.12724 x 201 uA) - 82k)/1.4k = 4.48.
+    # GT = 4 gives 202.54 uA (+0.77 % of the target) and GT = 5 gives 199.36 uA (-0.82 %),
+    # so the solver keeps 4. Its span is 1.27 % above 200 uA, which a check against 200 uA
+    # rather than the target would refuse.
+    read = part(sheet=1.12724)
+    step = trim(read)
+    assert step == Step(4, 0, done=True)
+    span = read(4, 0, 2.0) - read(4, 0, 1.0)
+    assert span == pytest.approx(202.54e-6, abs=0.01e-6)
 
 
 def test_zero_trim_with_large_dac_step():

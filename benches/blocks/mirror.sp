@@ -21,6 +21,7 @@ vout IOUT 0 2.15
 xdut VDD VSS GP GN X IOUT VCP VCN bazvi_mirror
 
 .control
+set num_threads=1
 op
 let ratio_p = -i(vout)/(-i(vx))
 print ratio_p
