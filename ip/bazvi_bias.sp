@@ -44,9 +44,11 @@ XMND sd VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 * Inject into nc while sd is low; VSG is near 0 V once sd is high
 XMPS nc sd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* IB_AMP sink, 1 uA: a copy of MN1 and MNC1
-XMNA ka nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNAC IB_AMP nc ka VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* IB_AMP sink, 1.5 uA: MN1 and MNC1 at 1.5 times their width
+* The amplifier scales every current from IB_AMP, the push-pull idle too; 1.5 uA
+* sets a 0.75 uA idle, which shortens the loop's delay through crossover at 25 kHz.
+XMNA ka nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNAC IB_AMP nc ka VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * CTAT cell: VGS(MNG) across RC, about 0.9 uA
 * Bias MNG from the core, 0.25 uA
