@@ -18,14 +18,15 @@ xgain X VREF GT0 GT1 GT2 GT3 GT4 VDD VSS bazvi_gain
 xdac X ZT0 ZT1 ZT2 ZT3 ZT4 ib_dac VDD VSS bazvi_dac
 
 * Estimate wire loads between blocks
-* The gate nets run the length of the mirror arrays, about 300 um of metal 1 and 2 each.
-cw_gp gp VSS 40f
-cw_gn gn VSS 40f
-cw_x X VSS 25f
-cw_vcp vcp VSS 30f
-cw_vcn vcn VSS 30f
+* The drawn mirror carries its own wiring; these are the runs from the amplifier,
+* the bias, the gain string and the DAC to its edge, about 60 um each.
+cw_gp gp VSS 10f
+cw_gn gn VSS 10f
+cw_x X VSS 15f
+cw_vcp vcp VSS 10f
+cw_vcn vcn VSS 10f
 cw_ib_amp ib_amp VSS 10f
 cw_ib_dac ib_dac VSS 10f
-cw_iout IOUT VSS 30f
+cw_iout IOUT VSS 10f
 
 .ends bazvi
