@@ -9,9 +9,9 @@ vssm VSSM 0 0
 vss VSS 0 0
 
 * Stand-ins for the bias block: IB sink and cascode biases
-iib IB VSS 1u
-vcp VCP 0 {vdd-1.65}
-vcn VCN 0 1.45
+iib IB VSS 1.5u
+vcp VCP 0 {vdd-1.83}
+vcn VCN 0 1.52
 
 * Stand-ins for the reference and the ADC input
 vref REF 0 1.5
@@ -28,7 +28,7 @@ xr X REF VSS sky130_fd_pr__res_high_po w=1.41 l=432
 
 * Second amplifier for gm1: GP held near its closed-loop level, INN at 1.5 V
 vddg VDDG 0 {vdd}
-iibg IBG VSS 1u
+iibg IBG VSS 1.5u
 vinn2 INN2 0 1.5
 vinp2 INP2 0 dc 1.5 ac 1
 vgp2 GP2 0 {vdd-1.2}

@@ -7,9 +7,9 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * Stand-ins for the bias block: IB sink and cascode biases
-iib IB VSS 1u
-vcp VCP 0 {vdd-1.65}
-vcn VCN 0 1.45
+iib IB VSS 1.5u
+vcp VCP 0 {vdd-1.83}
+vcn VCN 0 1.52
 
 * Stand-ins for the reference and the ADC input
 vref REF 0 1.5

@@ -5,8 +5,8 @@
 * Supply and cascode biases
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vcp VCP 0 {vdd-1.65}
-vcn VCN 0 1.45
+vcp VCP 0 {vdd-1.83}
+vcn VCN 0 1.52
 
 * Drive the gates through diode units carrying the unit currents
 .param ipush=5u
