@@ -1,27 +1,5 @@
 #!/usr/bin/env python3
-"""Mirror layout writer
-
-Draws the cell bazvi_mirror with klayout.db and writes build/layout/bazvi_mirror.gds.
-Every unit size comes from scripts/gen_mirror.py, the writer of ip/bazvi_mirror.sp.
-
-Floor plan, PMOS half above the centre line and the NMOS half its mirror image below:
-
-    ring (n-tap in nwell, VDD) ---------------------------------------------
-      GP bus over the gate heads
-      main row:  dummy  out x10  push-pull  out x10  dummy   (VDD, pdo, pd0 tracks)
-    n-tap strip ------------------------------------------------------------
-      VCP bus over the gate heads
-      cascode row:      cas x10  cascode 0  cas x10         (pdo, pd0, IOUT, X tracks)
-    ring -------------------------------------------------------------------  centre line
-      (NMOS half mirrored: p-tap ring and strip on VSS, VCN, cascode row, GN, main row)
-
-Each unit is a single transistor with W vertical. Source and drain are vertical met1
-strips, buses are horizontal met2 tracks over the rows, and met3 spines join a net's
-tracks in different rows. Tap columns split a row wherever a unit would otherwise lie
-more than LU_REACH from a tap.
-
-Usage: $PYTHON_EXE layout/bazvi_mirror.py [OUT.gds]
-"""
+"""Mirror layout writer"""
 
 import sys
 from dataclasses import dataclass, field
@@ -99,6 +77,22 @@ class Row:
     y: int = 0                 # diffusion foot, local frame
     x: list = field(default_factory=list)
     cols: list = field(default_factory=list)
+
+
+# Floor plan, the PMOS half above the centre line and the NMOS half its mirror image below:
+#
+#     ring (n-tap in nwell, VDD) ---------------------------------------------
+#       GP bus over the gate heads
+#       main row:  dummy  out x10  push-pull  out x10  dummy   (VDD, pdo, pd0 tracks)
+#     n-tap strip ------------------------------------------------------------
+#       VCP bus over the gate heads
+#       cascode row:      cas x10  cascode 0  cas x10         (pdo, pd0, IOUT, X tracks)
+#     ring -------------------------------------------------------------------  centre line
+#       (NMOS half mirrored: p-tap ring and strip on VSS, VCN, cascode row, GN, main row)
+#
+# Source and drain are vertical met1 strips, buses are horizontal met2 tracks over the rows,
+# and met3 spines join a net's tracks in different rows. Tap columns split a row wherever a
+# unit would otherwise lie more than LU_REACH from a tap.
 
 
 def plan():
