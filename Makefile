@@ -34,3 +34,24 @@ blocks:
 netlists:
 	$(PYTHON) scripts/gen_mirror.py ip/bazvi_mirror.sp
 	$(PYTHON) scripts/gen_gain.py ip/bazvi_gain.sp
+
+# Draw the output mirror with KLayout's Python module: $PYTHON_EXE, else python3 if it has klayout
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),$(shell python3 -c 'import klayout.db' 2>/dev/null && echo python3))
+.PHONY: layout layout-png
+layout:
+	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with the klayout module: set PYTHON_EXE"; exit 1; }
+	$(LAYOUT_PYTHON) layout/bazvi_mirror.py build/layout/bazvi_mirror.gds
+
+# Picture the drawn mirror for the documents
+layout-png: layout
+	klayout -zz -r scripts/render_layout.py
+
+.PHONY: crossings mismatch
+
+# Run the block benches at the crossings and record them in doc/crossings.rst
+crossings:
+	$(PYTHON) scripts/crossings.py
+
+# Run the mismatch rows over 50 samples at ss_cold and ff_hot and record them in doc/mismatch.rst
+mismatch:
+	$(PYTHON) scripts/mismatch.py

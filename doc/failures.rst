@@ -45,6 +45,54 @@ Amplifier
   floating devices 52. Fix: 10 pF of MIM from GP to GN, which moves only at full scale; no
   Miller capacitors at X. The margin then needs C_X at or below about 0.6 pF.
 
+Output mirror and its cascode bias
+----------------------------------
+
+- At ss, 0 C, 3.0 V and +100 uA the PMOS output units sat at VSD 0.33 V against a VDSAT of
+  0.49 V. Cause: VCP came from a diode on the beta-multiplier current, which moves about
+  two to one over the corners, while the cascodes carry a full-scale current that the trim
+  fixes. Fix: VDD - VCP is now the drop of an 825 kohm resistor at five IB_DAC sums plus the
+  VSG of a cascode copy at the output cascodes' density. The IB_DAC sum times a res_high_po
+  resistance stays within a few % over the corners, so the units' VSD holds 0.56 to 0.67 V.
+  The units went to W/L 1.9 at L = 16 um, the PMOS cascodes to w = 40, and VCN rose 75 mV.
+- The push-pull idle fell from 0.50 to 0.29 uA and gm1 from 33 to 20 uS once the units grew.
+  Cause: the amplifier's tail and PMOS-side sinks copy n1, the NMOS reference diode, and kept
+  their old w = 10 l = 10 geometry while the diode took the new unit's. Fix: the diode and
+  every copy of n1 are whole NMOS units, written from the mirror's unit table by
+  scripts/gen_mirror.py, and a test checks that the amplifier netlist is current.
+
+25 kHz linearity
+----------------
+
+The rows tracking_25k (at most 1 uA) and thd_25k (at most -48 dB) are missed. IOUT lags VIN
+by about 1/(2 pi f_u) of the loop, and f_u is lowest through crossover, where both gates move
+together and each half's gm is that of its idle current. With the mirror units resized for
+headroom (W/L 1.9), at tt, the PMOS half lagged 0.30 us, the NMOS half 0.20 us and the
+crossover 0.44 us. Each attempt below was run as the transfer bench at tt, on the schematic,
+unless it says otherwise.
+
+1. Raise the amplifier bias from 1 to 1.5 uA, which raises the push-pull idle to 0.75 uA and
+   gm1 with it, and halve the input degeneration. The residue fell from 3.59 to 1.74 uA and
+   THD from -34.5 to -39.9 dB; the lowest unity-gain frequency rose from 86 to 447 kHz and
+   the quiescent current from 34.5 to 45.5 uA. Kept.
+2. Double the MIM between GP and GN, to slow the halves at full scale to the crossover's
+   delay. The halves' lags moved by 5 ns and the residue by 0.2 uA, so the gates still move
+   together at full scale and the coupling does not set their delay. Dropped.
+3. Add 5 pF on GN, to match the NMOS half's delay to the PMOS half's. H2 fell from -47 to
+   -55 dBc but H3 rose from -42.7 to -41.4 dBc, since GN's capacitance also slows
+   crossover, and the residue rose from 1.74 to 1.96 uA. Dropped.
+4. Cut the degeneration to 1.25 kohm, extracted. The residue at ss_cold fell from 2.65 to
+   2.35 uA and THD from -37.4 to -38.6 dB, for 62.5 degrees of margin at ss_rlow. Kept.
+
+The residue falls about as 1/f_u at idle. Two trials with 0.3 kohm of degeneration show how
+far the mirror's gate capacitance sets it. Halving the units' area, which the half-gain
+matching forbids, took f_u at idle to 805 kHz and the residue at tt to 0.95 uA, still at
+-44.9 dB. Units of W = 20 um took it to 1.10 uA but left the PMOS units 0.11 V above VDSAT
+and the NMOS units 0.06 V at ss_cold, under the 0.1 V that the headroom needs. Meeting
+both rows at ss_cold needs about three times today's f_u at idle, so about three times the
+idle current and amplifier current, which the 60 uA quiescent limit does not allow, or a
+second integrator in the loop.
+
 Bias
 ----
 
