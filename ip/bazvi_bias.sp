@@ -91,33 +91,33 @@ XRV5 rv4 vcnd VSS sky130_fd_pr__res_high_po w=1.41 l=330
 * long diode: strong inversion keeps VGS flat over corners
 XMNV vcnd vcnd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VCP replica, 1 uA
+* VCP replica, 0.75 uA
 * VDD - VCP = I R + VSG of a cascode copy at the output cascodes' full-scale
-* density, so the output units keep about I R = 0.6 V across them. The current is
-* five IB_DAC sums, whose drift and corner spread cancel that of R within 7 %;
-* a diode on the core current let the units' VSD run from 0.33 to 0.61 V.
-* shares 5 x the IB_DAC shares: about 0.5 uA each
-XMPRP xrp pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.9 l=20 ad=1.131 as=1.131 pd=8.38 ps=8.38
+* density, so the output units keep I R, about 0.6 V, across them. A diode on
+* the core current let the units' VSD run from 0.33 to 0.61 V over the corners.
+* I is one third PTAT and two thirds CTAT share. The CTAT share is VGS/R, so its
+* I R ignores the sheet; the PTAT third holds I R flat from 0 to 70 C.
+XMPRP xrp pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.6 l=20 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XMPRPC rsum pb xrp VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPRC xrc cd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.9 l=20 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XMPRC xrc cd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5.2 l=20 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XMPRCC rsum pb xrc VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * sum diode and its 1:1 sink, w=5 l=8 for matching
 XMNR rsum rsum VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMNRO kr rsum VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMNROC VCP nc kr VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* R, 825 kohm in twelve strips
-XRD1 VDD rd1 VSS sky130_fd_pr__res_high_po w=1.41 l=297
-XRD2 rd1 rd2 VSS sky130_fd_pr__res_high_po w=1.41 l=297
-XRD3 rd2 rd3 VSS sky130_fd_pr__res_high_po w=1.41 l=297
-XRD4 rd3 rd4 VSS sky130_fd_pr__res_high_po w=1.41 l=297
-XRD5 rd4 rd5 VSS sky130_fd_pr__res_high_po w=1.41 l=297
-XRD6 rd5 rd6 VSS sky130_fd_pr__res_high_po w=1.41 l=297
-XRD7 rd6 rd7 VSS sky130_fd_pr__res_high_po w=1.41 l=297
-XRD8 rd7 rd8 VSS sky130_fd_pr__res_high_po w=1.41 l=297
-XRD9 rd8 rd9 VSS sky130_fd_pr__res_high_po w=1.41 l=297
-XRD10 rd9 rd10 VSS sky130_fd_pr__res_high_po w=1.41 l=297
-XRD11 rd10 rd11 VSS sky130_fd_pr__res_high_po w=1.41 l=297
-XRD12 rd11 rdp VSS sky130_fd_pr__res_high_po w=1.41 l=297
+* R, 790 kohm in twelve strips
+XRD1 VDD rd1 VSS sky130_fd_pr__res_high_po w=1.41 l=285
+XRD2 rd1 rd2 VSS sky130_fd_pr__res_high_po w=1.41 l=285
+XRD3 rd2 rd3 VSS sky130_fd_pr__res_high_po w=1.41 l=285
+XRD4 rd3 rd4 VSS sky130_fd_pr__res_high_po w=1.41 l=285
+XRD5 rd4 rd5 VSS sky130_fd_pr__res_high_po w=1.41 l=285
+XRD6 rd5 rd6 VSS sky130_fd_pr__res_high_po w=1.41 l=285
+XRD7 rd6 rd7 VSS sky130_fd_pr__res_high_po w=1.41 l=285
+XRD8 rd7 rd8 VSS sky130_fd_pr__res_high_po w=1.41 l=285
+XRD9 rd8 rd9 VSS sky130_fd_pr__res_high_po w=1.41 l=285
+XRD10 rd9 rd10 VSS sky130_fd_pr__res_high_po w=1.41 l=285
+XRD11 rd10 rd11 VSS sky130_fd_pr__res_high_po w=1.41 l=285
+XRD12 rd11 rdp VSS sky130_fd_pr__res_high_po w=1.41 l=285
 * cascode copy w=6.8 l=1: the w=40 cascode's density at 6 uA, bulk at VDD as theirs
 XMPV VCP VCP rdp VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.8 l=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
 

@@ -9,7 +9,7 @@ UNIT_L = 4.865
 BASE_L = 34.37
 BASE_STRIPS = 10
 SEGMENT_BITS = 5
-FINGERS = 12
+FINGERS = 18
 SWITCH = "sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.90 as=2.90 pd=20.58 ps=20.58"
 DRIVER_P = "sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 DRIVER_N = "sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58"
@@ -24,7 +24,7 @@ HEADER = """\
 .subckt bazvi_gain X REF GT0 GT1 GT2 GT3 GT4 VDD VSS
 * unit strip w=1.41 l=4.865: R_U = 1.4 kohm, head included; 1.41 um against the width corner
 * base strip w=1.41 l=34.37: 8.2 kohm; ten of them, so that R(13) = 100.2 kohm with two switches closed
-* switch 12 x nfet_05v0_nvt w=10 l=0.9: native, so overdrive is left at 1.75 V and 3.0 V; Ron 61 ohm at ss, 0 C, 3.0 V, node 1.75 V
+* switch 18 x nfet_05v0_nvt w=10 l=0.9: native, so overdrive is left at 1.75 V and 3.0 V; Ron at most 52 ohm, R_U/23, hot at 3.0 V with the low sheet
 * driver w=1 l=0.5: static gate drive only, minimum size
 """
 

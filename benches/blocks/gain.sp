@@ -40,7 +40,7 @@ let r2 = vector(32)
 let ron = vector(10)
 let ileak = vector(6)
 let cx = vector(2)
-let nfing = 12
+let nfing = 18
 let code = 0
 
 * Sweep the codes, X at 1.0 and 2.0 V for each
