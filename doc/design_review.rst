@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by working concrete cases through it at the worst
 corner, with real loads and parasitics, and recomputing its budgets. The table keeps each
 finding, what was done about it and what covers it now. A second review of the plan added
-case Z1. "Bench row" means a row of ``signoff/bazvi.toml`` or of the locked limits it includes.
+case Z1. A measured review of the first circuit added F1 to F4, a review of their repairs P1
+to P5, and the crossings record C1 to C3. "Bench row" means a row of ``signoff/bazvi.toml`` or of the locked limits it includes.
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +94,95 @@ case Z1. "Bench row" means a row of ``signoff/bazvi.toml`` or of the locked limi
        refuses a final span more than 1 % from 200 uA.
      - Solver tests with a step 17 % high and a -7 uA midpoint, and 15 % low; project row
        zero_scale_dac_corners (zero scale over mismatch at both resistor corners).
+   * - F1
+     - At ss, 0 C, 3.0 V and +100 uA the PMOS output units sat at VSD 0.33 V against a VDSAT
+       of 0.49 V, since VCP came from a diode on a bias current that moves two to one over
+       the corners. INL over 10 mismatch samples reached 0.54 uA at ss_cold.
+     - Serious
+     - VDD - VCP is the drop of a res_high_po resistor at a current of one third PTAT and two
+       thirds CTAT share, plus a cascode copy's VSG at full-scale density. Units of W/L 1.9 at
+       L = 16 um, PMOS cascodes w = 40, VCN 75 mV higher. Every signal device keeps at least
+       0.112 V above VDSAT at GT = 0, at the five corners and their crossings.
+     - Block bench blk_mirror_margin (make crossings), project row inl_mismatch (0.213 uA
+       worst).
+   * - F2
+     - The halves lag VIN by 0.43 and 0.31 us at tt and crossover by more, so a 25 kHz
+       full-scale sine is 2.7 uA off after the best common lag, THD -34.5 dB, against an ADC
+       LSB of 0.78 uA.
+     - Serious
+     - Amplifier bias 1.5 uA, which sets a 0.75 uA idle, and input degeneration cut to
+       1.25 kohm. Doubling the GP-GN coupling and adding capacitance on GN were tried and
+       dropped. The residue is 0.82 to 2.35 uA and THD -44.5 to -38.6 dB; meeting both needs
+       about three times the idle unity-gain frequency (doc/failures.rst).
+     - Project rows tracking_25k and thd_25k, stretch, missed and listed in signoff/pending.
+   * - F3
+     - Full scale at 70 C read 3.02 % at ss_cold and 3.05 % at ff_rhigh after the 27 C trim.
+     - Minor
+     - The solver aims the span at 201 uA, the middle of the 0 to 70 C drift, and its final
+       span check and one-step choice use the same target. Now 2.37 % worst over temperature
+       and 1.13 % at 27 C.
+     - Stretch row full_scale_temperature, row full_scale, solver test of a high-sheet part
+       whose ideal code falls halfway between two steps.
+   * - F4
+     - The quiescent bench runs with the DAC at full code, 7.5 uA of it into the load.
+     - Minor
+     - Kept, since it is the conservative case. The bench also prints the supply current at
+       z = 0, and the README gives both.
+     - Row quiescent (45.4 uA), figure iq.idd_zt0_ua (40.0 uA at tt).
+   * - P1
+     - A tracking row held to the ideal 200 uA/V can never be met, since the resistor's drift
+       after the trim leaves 1.8 uA at the peaks with a perfect loop.
+     - Major
+     - tracking_25k is the residue after fitting offset, gain and delay by least squares.
+     - Measurement tests of the residue with a known added distortion, a lead and a gain error.
+   * - P2
+     - Centring the trim refuses a typical part, whose span is 202.2 uA, at a final check of
+       1 % against 200 uA.
+     - Major
+     - The final check and the one-step choice use the 201 uA target.
+     - Solver test of the halfway part (202.54 uA, accepted), row full_scale.
+   * - P3
+     - Comparing the model with the transistors after separate trims fails an accurate model
+       by a whole trim step.
+     - Major
+     - Not built here: the model comes later. Its agreement row compares at the nominal codes,
+       as the row says.
+     - Row model_agreement, listed in signoff/pending.
+   * - P4
+     - Shrinking the mirror units cannot be cleared by the full-scale rows, which cancel the
+       halves' gain difference, and new units without new class-AB references would raise the
+       idle four times.
+     - Major
+     - The units keep L = 16 um, so the half-gain sigma, which follows 1/L, stays under
+       0.45 %. The references and every sink that copies them are whole units written from
+       the mirror's unit table. The idle unity-gain frequency is at least 420 kHz.
+     - Project row zero_scale_spread (0.40 uA at 3 sigma over 20 samples at ss_cold), netlist
+       test of the amplifier's reference units, rows settling and phase_margin.
+   * - P5
+     - A push-pull unit drawn at an array end cannot be caught as a layout fault, since no
+       simulation has a process gradient.
+     - Minor
+     - The layout fault is a connectivity slip: one output cascode's drain left off IOUT.
+     - Fault mirror_cascode_drain_open, caught by LVS.
+   * - C1
+     - At ss with low resistors, 70 C and 3.0 V the bias current is 2.33 uA, 1.55 times its
+       design value and above every corner's.
+     - Minor
+     - The converter still meets its loop rows there; the supply current is 66 uA, which only
+       typical is held to. The case is kept as two rows and the record lists the bias window
+       as missed.
+     - Project rows phase_margin_hot_low_r (62.6 deg) and settling_hot_low_r (2.01 us),
+       doc/crossings.rst.
+   * - C2
+     - At 70 C and 3.0 V a closed gain switch reached R_U/15 with the low sheet, against the
+       R_U/20 that keeps its supply change out of the gain budget.
+     - Minor
+     - 18 switch fingers instead of 12, at most R_U/23.
+     - doc/crossings.rst (blk_gain), row full_scale at 3.0 and 3.6 V.
+   * - C3
+     - At GT = 0, 70 C and 3.0 V the PMOS output cascodes kept 0.03 V above VDSAT with the low
+       sheet, since the replica current times R rose with heat and with a low sheet.
+     - Major
+     - Two thirds of the replica current from the CTAT share, whose current times R ignores
+       the sheet, and a 4 % shorter resistor.
+     - doc/crossings.rst (blk_mirror_margin, 0.112 V worst).

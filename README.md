@@ -3,7 +3,7 @@
 Bazvi is a class-AB voltage-to-current converter on SKY130 5 V devices. It turns a 1.0 to 2.0 V
 sensor voltage into -100 to +100 uA for a current-mode ADC sampling at 50 kHz, from a 3.0 to
 3.6 V supply over 0 to 70 C. Only the push-pull pair that drives the trimmed resistor carries
-signal current, so the converter idles at about 33 uA where a class-A design of the same job
+signal current, so the converter idles at about 40 uA where a class-A design of the same job
 burns 150 uA.
 
 ```
@@ -28,7 +28,8 @@ IOUT:
     IOUT = 20 ((V(X) - VREF) / R(GT) + z x 25 nA),   R(GT) = 82 kohm + GT x 1.4 kohm
 
 IOUT is positive out of the pin. The dominant pole sits at the push-pull gates, so almost no
-capacitance is left at X and IOUT lags VIN by about 0.4 us.
+capacitance is left at X and IOUT lags VIN by 0.1 to 0.3 us. The output mirror is drawn
+(`layout/bazvi_mirror.py`) and every converter row simulates its extracted netlist.
 
 ## Pins
 
@@ -53,78 +54,115 @@ step = solve(readings)          # readings: Reading(vin, gt, zt, iout_amperes), 
 # step.done is False: read at step.gt, step.zt next; True: program step.gt, step.zt
 ```
 
-It sets GT from the span against 200 uA, sets z from the midpoint, moves GT by one step where
+It aims the span at 201 uA, 0.5 % high, because the trimmed gain rises 1.25 % from 27 to
+0 C and falls 2.2 % from 27 to 70 C with the resistor, so the aim centres the full-scale
+error over temperature. It sets GT from the span against that target, sets z from the midpoint, moves GT by one step where
 that brings the span nearer, and repeats the zero correction with the DAC step it measured until
 the midpoint is within half a step. It refuses missing, duplicated or non-finite readings,
-swapped input labels, a span outside 150 to 270 uA, a code outside its range, and a part whose
-midpoint does not settle within four corrections. `bazvi.trim.trim(read)` runs the same loop on
+swapped input labels, a span outside 150 to 270 uA, a final span more than 1 % from its
+target, a code outside its range, and a part whose midpoint does not settle within four
+corrections. `bazvi.trim.trim(read)` runs the same loop on
 a function that reads a part.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) with junction areas and
-estimated wire loads, after one trim at 27 C and 3.3 V where the row asks for it. None comes
-from the model, which is not built yet. Each comes from the whole sign-off run
-`signoff run signoff/bazvi.toml -j 8` at commit 0e892a7 on 2026-12-25, which took 1 min 59 s on
-8 cores (13 CPU-minutes). The table gives the worst value over the corners tt, ss_cold and
-ff_hot and over the temperatures, supplies and mismatch samples that each row names.
+Every figure below comes from the whole sign-off run `signoff run signoff/bazvi.toml -j 4` at
+commit c0ecee7 on 2026-12-25, which took 11 min 28 s on 4 cores (41 CPU-minutes), after
+`signoff run signoff/bazvi_mirror.toml`. The output mirror is simulated from its extracted
+layout (capacitance only) and the bias, amplifier, gain string and DAC from their schematics
+with junction areas and estimated wire loads, so "extracted mirror" in the table means that
+mix. None comes from the model, which is not built yet. The table gives the worst value over
+the corners tt, ss_cold, ff_hot, ss_rlow and ff_rhigh and over the temperatures, supplies and
+mismatch samples that each row names, after one trim at 27 C and 3.3 V where the row asks for
+it.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| full_scale | max 2 % | 0.8 % | ss_cold temp=27 vdd=3.0 | schematic | met |
-| full_scale_mismatch | max 2 % | 0.724 % | tt temp=27 sample 9 | schematic | met |
-| zero_scale | max 2 uA | 0.0011 uA | ff_hot temp=70 | schematic | met |
-| zero_scale_mismatch | max 2 uA | 0.366 uA | tt temp=70 sample 1 | schematic | met |
-| zero_scale_dac_corners | max 2 uA | 0.445 uA | ff_hot temp=27 sample 1 | schematic | met |
-| inl | max 1 uA | 0.105 uA | ss_cold | schematic | met |
-| settling | max 10 us | 4.31 us | ss_cold | schematic | met |
-| phase_margin | min 55 deg | 68.9 deg | tt | schematic | met |
-| noise | max 50 nA | 5.31 nA | ss_cold temp=70 | schematic | met |
-| quiescent | max 60 uA | 33.4 uA | tt | schematic | met |
-| function_typical | max 4 uA | 2.73 uA | tt | schematic | met |
-| function | max 8 uA | 3.7 uA | ss_cold | schematic | met |
-| startup | max 50 us | 5.9 us | ss_cold | schematic | met |
+| full_scale | max 2 % | 1.13 % | tt temp=27 vdd=3.6 | extracted mirror | met |
+| full_scale_mismatch | max 2 % | 1.18 % | tt sample 2 | extracted mirror | met |
+| zero_scale | max 2 uA | 0.0042 uA | ff_hot temp=70 | extracted mirror | met |
+| zero_scale_mismatch | max 2 uA | 0.358 uA | tt temp=0 sample 8 | extracted mirror | met |
+| zero_scale_dac_corners | max 2 uA | 0.424 uA | ff_hot temp=27 sample 1 | extracted mirror | met |
+| zero_scale_spread | max 2 uA (3 sigma) | 0.400 uA | ss_cold, 20 samples | extracted mirror | met |
+| inl | max 1 uA | 0.0067 uA | ss_cold | extracted mirror | met |
+| inl_mismatch | max 1 uA | 0.213 uA | ss_cold sample 10 | extracted mirror | met |
+| settling | max 10 us | 2.86 us | ff_rhigh | extracted mirror | met |
+| settling_hot_low_r | max 10 us | 2.01 us | ss_rlow temp=70 | extracted mirror | met |
+| phase_margin | min 55 deg | 62.2 deg | ss_rlow | extracted mirror | met |
+| phase_margin_hot_low_r | min 55 deg | 62.6 deg | ss_rlow temp=70 | extracted mirror | met |
+| noise | max 50 nA | 5.12 nA | ss_cold temp=70 | extracted mirror | met |
+| quiescent | max 60 uA | 45.4 uA | tt | extracted mirror | met |
+| function_typical | max 4 uA | 1.68 uA | tt | extracted mirror | met |
+| function | max 8 uA | 2.66 uA | ss_cold | extracted mirror | met |
+| startup | max 50 us | 10.8 us | ss_cold | extracted mirror | met |
 | model_agreement | max 0.5 % | no figure | - | - | not measured |
-| full_scale_temperature | max 3 % | 3.02 % | ss_cold temp=70 | schematic | missed (stretch) |
-| zero_drift | max 0.5 uA | 0.00037 uA | ff_hot | schematic | met (stretch) |
-| zero_untrimmed | no limit | -0.00057 uA | tt | schematic | measured (stretch) |
-| zero_untrimmed_mean | no limit | 0.0885 uA | tt, mean of 20 samples | schematic | measured (stretch) |
-| zero_untrimmed_sigma | no limit | 0.335 uA | tt, sigma of 20 samples | schematic | measured (stretch) |
-| mirror_area | no limit | no figure | - | - | not measured (stretch) |
+| full_scale_copy | max 2 % | 0.038 % | ss_cold | extracted mirror alone | met |
+| full_scale_temperature | max 3 % | 2.37 % | tt temp=0 | extracted mirror | met (stretch) |
+| zero_drift | max 0.5 uA | 0.014 uA | tt sample 6 | extracted mirror | met (stretch) |
+| tracking_25k | max 1 uA | 2.35 uA | ss_cold | extracted mirror | missed (stretch) |
+| thd_25k | max -48 dB | -38.6 dB | ss_cold | extracted mirror | missed (stretch) |
+| zero_untrimmed | no limit | -0.0007 uA | tt | extracted mirror | measured (stretch) |
+| zero_untrimmed_mean | no limit | 0.036 uA | tt, mean of 20 samples | extracted mirror | measured (stretch) |
+| zero_untrimmed_sigma | no limit | 0.214 uA | tt, sigma of 20 samples | extracted mirror | measured (stretch) |
+| mirror_area | no limit | 47,499 um2 | 426.7 x 111.3 um | layout | measured (stretch) |
 
-zero_drift is measured on the nominal part, where the zero code stays 0, so it shows only the
-drift that no DAC current adds; the mismatch rows at 0 and 70 C show the trimmed parts. The
-full-scale temperature stretch row is missed by 0.02 % at ss_cold and 70 C: res_high_po rises
-about 2.4 % from 27 to 70 C and no gain compensation is built yet. zero_scale_dac_corners is
-the project's own row (see doc/design_review.rst, case Z1). The noise bench also prints the gain
-resistors' own share, about 1.3 nA at ss_cold, and checks that no device lowers the .noise total.
+The quiescent row holds the zero-scale DAC at full code (z = +15), whose 7.5 uA flows into the
+ADC load. At z = 0 the same bench reads 40.0 uA at tt. The row holds typical alone. Away from
+it the supply current follows the beta-multiplier bias, which runs up to 1.55 times its design
+value: at full code the bench reads 65.2 uA at ff_hot and 66.2 uA at ss with low resistors,
+70 C and 3.0 V (58.5 and 59.7 uA at z = 0), from `signoff sim signoff/bazvi.toml iq --corner
+ff_hot` and `--corner ss_rlow --at temp=70 --at vdd=3.0` at commit c0ecee7.
 
-Only `SIGNOFF PASS` is signed off. The run ends `SIGNOFF OPEN`, because the parts listed in
-`signoff/pending` are not built yet: the behavioural model and its agreement row, the drawn and
-extracted output mirror, the model and layout faults, and the runs at the crossings.
+At 25 kHz the residue after fitting offset, gain and delay is 0.82 to 2.35 uA and THD is
+-44.5 to -38.6 dB over the five corners, against an LSB of 0.78 uA of the 8-bit ADC that
+Bazvi feeds ("Voltage-to-current converter in CMOS technology for an analog/digital converter
+of a system on chip", section 4.1). Both project rows are missed. The loop delays IOUT most
+through crossover, where each half's gm is that of its 0.75 uA idle current; doc/failures.rst
+records four attempts and why the rest is out of reach at this idle current.
+
+The mirror's own configuration passes whole: `signoff run signoff/bazvi_mirror.toml` ends
+SIGNOFF PASS at commit c0ecee7, with zero DRC errors in the kit's KLayout deck and Magic's
+rules, an LVS match of 84 devices and 8 ports, and its planted layout fault caught by LVS.
+The mirror headroom bench (blk_mirror_margin, GT = 0 so 1.5 times full-scale current at the
+low sheet, IOUT held at 1.15 and 2.15 V) keeps every signal device at least 0.112 V above
+VDSAT at the five corners and their crossings (doc/crossings.rst).
+
+Only `SIGNOFF PASS` is signed off. The converter's run ends `SIGNOFF OPEN`, because the parts
+listed in `signoff/pending` are not built yet: the behavioural model, its agreement row and its
+fault. The two 25 kHz stretch rows and the bias window at the hot low-resistor crossing are
+listed there too.
 
 ## Using it
 
-You need the project's sign-off command `signoff`, ngspice, the SKY130 kit under `$PDK_ROOT`,
-and Python 3 with numpy and pytest (`requirements.txt`).
+You need the project's sign-off command `signoff`, ngspice, Magic, Netgen and KLayout with its
+Python module (`$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy,
+pytest and klayout (`requirements.txt`).
 
 | Command | What it does |
 |---|---|
 | `make demo` | trims a typical part and prints its full-scale and zero-scale errors and its 25 kHz tracking error, through `signoff sim` |
-| `make test` | installs pytest if needed and runs the project's tests (trim solver, measurements, generated and copied netlists) |
-| `make signoff` | runs the whole sign-off |
+| `make test` | installs the Python packages if needed and runs the project's tests |
+| `make layout` | draws the output mirror into build/layout/bazvi_mirror.gds |
+| `make layout-png` | renders doc/mirror_layout.png from that GDS |
+| `make signoff` | runs the whole sign-off of the converter |
 | `make blocks` | runs every block bench at the typical corner |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply and temperature ranges and writes doc/crossings.rst |
+| `make mismatch` | runs the mismatch rows over 50 samples at ss_cold and ff_hot and writes doc/mismatch.rst |
 
-`.ci/run` installs what the checks use, runs `make test`, runs `signoff run` whole on each
-configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` installs what the checks use, runs `make test`, draws the mirror, runs `signoff run`
+whole on each configuration in `signoff/` (`bazvi.toml` and `bazvi_mirror.toml`), and prints
+`signoff/pending`. The crossings and mismatch records take 3 and 20 minutes with two cores,
+so they stay out of CI; each records its commit and fails when a block misses a criterion.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one subcircuit a file: `bazvi_bias`, `bazvi_amp`, `bazvi_mirror`, `bazvi_gain`, `bazvi_dac`, and the top cell `bazvi`; the mirror and gain netlists are written by `scripts/gen_mirror.py` and `scripts/gen_gain.py` (`make netlists`), the rest are hand-written |
+| `ip/` | one subcircuit a file: `bazvi_bias`, `bazvi_amp`, `bazvi_mirror`, `bazvi_gain`, `bazvi_dac`, and the top cell `bazvi`; the mirror and gain netlists and the amplifier's class-AB reference units are written by `scripts/gen_mirror.py` and `scripts/gen_gain.py` (`make netlists`), the rest is hand-written |
+| `layout/` | `bazvi_mirror.py`, the klayout.db script that draws the mirror from the same unit table |
 | `benches/` | one bench for each row; `trimmed.py` serves the rows that need a trimmed part |
-| `benches/blocks/` | block benches, run with `signoff sim signoff/bazvi.toml blk_NAME --corner tt` |
+| `benches/blocks/` | block benches, run with `signoff sim signoff/bazvi.toml blk_NAME --corner tt`; `mirror_copy.sp` serves the drawn mirror's row |
 | `bazvi/` | trim solver, measurements, trimmed-part bench driver |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | design review table, design failures |
+| `scripts/` | netlist writers, the layout picture, and the crossings and mismatch records |
+| `signoff/` | both sign-off configurations, their locked limits and the pending list |
+| `doc/` | design review, design failures, crossings and mismatch records, layout picture |
