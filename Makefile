@@ -25,9 +25,10 @@ signoff:
 	signoff run $(CONFIG) -j $$(nproc)
 
 # Run every block bench at the typical corner
+# Use the schematics, since the mirror headroom bench probes devices by name.
 blocks:
-	for bench in blk_mirror blk_amp blk_amp_loop blk_bias blk_bias_startup blk_dac blk_gain blk_gain_noise; do \
-		signoff sim $(CONFIG) $$bench --corner tt --out $(OUT)/$$bench || exit 1; \
+	for bench in blk_mirror_margin blk_amp blk_amp_loop blk_bias blk_bias_startup blk_dac blk_gain blk_gain_noise; do \
+		signoff sim $(CONFIG) $$bench --corner tt --schematic --out $(OUT)/$$bench || exit 1; \
 	done
 
 # Write the generated netlists

@@ -62,7 +62,6 @@ BENCHES = {
 
 # Block benches left out
 NOT_RUN = {
-    "blk_mirror": "prints only the copy ratio, which decides no criterion here",
     "blk_amp_loop": "blk_amp is the shorter amplifier bench; the loop is held by the phase_margin and settling rows",
     "blk_gain_noise": "blk_gain is the shorter gain bench; the noise row holds the string's noise at ss_cold",
 }

@@ -108,8 +108,8 @@ def test_listed_crossings_are_new_and_known():
 def test_every_block_bench_is_run_or_listed(monkeypatch):
     crossings.check_benches(crossings.CONFIG)
     with monkeypatch.context() as patch:
-        patch.delitem(crossings.NOT_RUN, "blk_mirror")
-        with pytest.raises(RecordError, match="blk_mirror"):
+        patch.delitem(crossings.NOT_RUN, "blk_amp_loop")
+        with pytest.raises(RecordError, match="blk_amp_loop"):
             crossings.check_benches(crossings.CONFIG)
     monkeypatch.setitem(crossings.NOT_RUN, "blk_gone", "absent")
     with pytest.raises(RecordError, match="blk_gone"):

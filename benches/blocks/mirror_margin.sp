@@ -2,6 +2,7 @@
 * The whole converter at GT = 0, the largest current, with IOUT held where the ADC load puts
 * a trimmed part at full scale (1.15 V at -100 uA, 2.15 V at +100 uA). Prints VDS - VDSAT of
 * a push-pull unit, an output unit and their cascodes in each half, at the end that drives it.
+* Run it with --schematic: the probes name the schematic's devices, which extraction renames.
 
 .include ../../ip/bazvi.sp
 
