@@ -8,8 +8,8 @@ PYTHON := python3
 all: test
 
 # Trim a typical part and print its transfer and tracking error
-demo:
-	signoff sim $(CONFIG) fullscale zeroscale transfer --corner tt --samples 0 --out $(OUT)
+demo: layout
+	signoff sim $(CONFIG) fullscale zeroscale transfer --corner tt --samples 0 --out $(OUT)/demo
 
 # Install the Python packages the tests import
 build/requirements.stamp: requirements.txt
@@ -21,14 +21,14 @@ test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
 # Sign off the whole configuration
-signoff:
+signoff: layout
 	signoff run $(CONFIG) -j $$(nproc)
 
 # Run every block bench at the typical corner
 # Use the schematics, since the mirror headroom bench probes devices by name.
 blocks:
 	for bench in blk_mirror_margin blk_amp blk_amp_loop blk_bias blk_bias_startup blk_dac blk_gain blk_gain_noise; do \
-		signoff sim $(CONFIG) $$bench --corner tt --schematic --out $(OUT)/$$bench || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner tt --schematic --out $(OUT)/blocks/$$bench || exit 1; \
 	done
 
 # Write the generated netlists
