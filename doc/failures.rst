@@ -10,6 +10,8 @@ Benches
 - The stability bench could not combine its two injection runs: ngspice read
   ``$voltage_run.tv`` as one variable name. Fix: ``{$voltage_run}.tv``. The double-injection
   formula was first checked on a two-pole loop with a known margin of 66.8 degrees.
+- make demo stopped with "holds files that signoff did not write" after make blocks. Cause:
+  the block runs wrote their folders inside the demo's --out folder. Fix: separate folders.
 - A planted start-up fault, which leaves the converter dead, made the start-up bench exit
   without a figure, which a sign-off run counts as no catch. Cause: the measurement refused a
   record in which IOUT never settled. Fix: such a record reports its own length after the
@@ -60,6 +62,18 @@ Output mirror and its cascode bias
   their old w = 10 l = 10 geometry while the diode took the new unit's. Fix: the diode and
   every copy of n1 are whole NMOS units, written from the mirror's unit table by
   scripts/gen_mirror.py, and a test checks that the amplifier netlist is current.
+- At ss with low resistors, 70 C and 3.0 V, at GT = 0, the PMOS output cascodes kept only
+  0.03 V above VDSAT (make crossings). Cause: with equal PTAT and CTAT shares the replica
+  current times R rose 0.1 V with heat and with a low sheet, since the PTAT share goes as
+  1/R squared. Fix: two thirds of the current from the CTAT share, whose current times R
+  ignores the sheet, and a resistor 4 % shorter; the worst margin is now 0.112 V.
+
+Gain-trim switches
+------------------
+
+- A closed switch reached R_U/15 at 70 C and 3.0 V with the low sheet, against R_U/20
+  (make crossings). Cause: the 12 fingers were sized at ss, 0 C, where Ron is lowest with
+  heat left out. Fix: 18 fingers, at most R_U/23.
 
 25 kHz linearity
 ----------------
