@@ -70,10 +70,9 @@ Every figure below comes from the whole sign-off run `signoff run signoff/bazvi.
 commit c0ecee7 on 2026-12-25, which took 11 min 28 s on 4 cores (41 CPU-minutes), after
 `signoff run signoff/bazvi_mirror.toml`. `.ci/run` on a clean clone at commit 22ae6f0, whose
 circuits and benches are those of c0ecee7, printed the same figures in 6 min 25 s on 8 cores.
-The output mirror is simulated from its extracted
-layout (capacitance only) and the bias, amplifier, gain string and DAC from their schematics
-with junction areas and estimated wire loads, so "extracted mirror" in the table means that
-mix. None comes from the model, which is not built yet. The table gives the worst value over
+The output mirror is simulated from its extracted layout (capacitance only) and the bias,
+amplifier, gain string and DAC from their schematics with junction areas and estimated wire
+loads, so "extracted mirror" in the table means that mix. None comes from the model, which is not built yet. The table gives the worst value over
 the corners tt, ss_cold, ff_hot, ss_rlow and ff_rhigh and over the temperatures, supplies and
 mismatch samples that each row names, after one trim at 27 C and 3.3 V where the row asks for
 it.
