@@ -504,14 +504,20 @@ def write_record(runs, corners, command, seconds, jobs, start):
     return end["digest"] != start["digest"]
 
 
-def main(arguments):
-    parser = argparse.ArgumentParser(description="Run the block benches at the crossings and write doc/crossings.rst.")
-    parser.add_argument("-j", "--jobs", type=int, default=MOST_JOBS, help=f"benches at a time, at most {MOST_JOBS}")
-    parser.add_argument("--work", default="build/records/crossings", help="folder for signoff's runs")
-    parser.add_argument("--command", default="make crossings", help="the command to name in the record")
+def record_options(parser, arguments, jobs, work, command):
+    """Parse a record's arguments with the options that every record takes: cores, run folder, command."""
+    parser.add_argument("-j", "--jobs", type=int, default=MOST_JOBS, help=f"{jobs}, at most {MOST_JOBS}")
+    parser.add_argument("--work", default=work, help="folder for signoff's runs")
+    parser.add_argument("--command", default=command, help="the command to name in the record")
     options = parser.parse_args(arguments)
     if not 1 <= options.jobs <= MOST_JOBS:
         parser.error(f"--jobs takes 1 to {MOST_JOBS}")
+    return options
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Run the block benches at the crossings and write doc/crossings.rst.")
+    options = record_options(parser, arguments, "benches at a time", "build/records/crossings", "make crossings")
     work = (ROOT / options.work).resolve()
 
     # Check the tables against the configuration

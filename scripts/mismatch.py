@@ -15,7 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from crossings import RecordError, escape, list_table, literal, provenance, provenance_words  # noqa: E402
+from crossings import RecordError, escape, list_table, literal, provenance, provenance_words, record_options  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/bazvi.toml"
@@ -23,7 +23,6 @@ OUTPUT = "doc/mismatch.rst"
 ROWS = ("full_scale_mismatch", "zero_scale_mismatch")
 CORNERS = ("ss_cold", "ff_hot")
 SAMPLES = 50
-MOST_JOBS = 2
 
 
 def load_rows(config):
@@ -238,12 +237,7 @@ def write_record(results, samples, command, seconds, jobs, start):
 def main(arguments):
     parser = argparse.ArgumentParser(description="Run the mismatch rows at the resistor corners and write doc/mismatch.rst.")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="samples in each population")
-    parser.add_argument("-j", "--jobs", type=int, default=MOST_JOBS, help=f"cores for signoff sim, at most {MOST_JOBS}")
-    parser.add_argument("--work", default="build/records/mismatch", help="folder for signoff's runs")
-    parser.add_argument("--command", default="make mismatch", help="the command to name in the record")
-    options = parser.parse_args(arguments)
-    if not 1 <= options.jobs <= MOST_JOBS:
-        parser.error(f"--jobs takes 1 to {MOST_JOBS}")
+    options = record_options(parser, arguments, "cores for signoff sim", "build/records/mismatch", "make mismatch")
     if options.samples < 2:
         parser.error("--samples takes 2 or more")
     work = (ROOT / options.work).resolve()
