@@ -36,8 +36,8 @@ netlists:
 	$(PYTHON) scripts/gen_mirror.py ip/bazvi_mirror.sp
 	$(PYTHON) scripts/gen_gain.py ip/bazvi_gain.sp
 
-# Draw the output mirror with KLayout's Python module: $PYTHON_EXE, else python3 if it has klayout
-LAYOUT_PYTHON := $(or $(PYTHON_EXE),$(shell python3 -c 'import klayout.db' 2>/dev/null && echo python3))
+# Draw the output mirror with the first of $PYTHON_EXE and python3 that has KLayout's module
+LAYOUT_PYTHON := $(firstword $(foreach python,$(PYTHON_EXE) python3,$(shell $(python) -c 'import klayout.db' 2>/dev/null && echo $(python))))
 .PHONY: layout layout-png
 layout:
 	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with the klayout module: set PYTHON_EXE"; exit 1; }
