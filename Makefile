@@ -47,7 +47,7 @@ layout:
 layout-png: layout
 	klayout -zz -r scripts/render_layout.py
 
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch solver-check plots
 
 # Run the block benches at the crossings and record them in doc/crossings.rst
 crossings:
@@ -56,3 +56,12 @@ crossings:
 # Run the mismatch rows over 50 samples at ss_cold and ff_hot and record them in doc/mismatch.rst
 mismatch:
 	$(PYTHON) scripts/mismatch.py
+
+# Check the trim solver against the transistors at tt, ss_cold and ff_hot and record it in doc/solver.rst
+solver-check: layout
+	$(PYTHON) scripts/solver_check.py
+
+# Plot the datasheet figures from the whole sign-off run; name that run in RUN
+plots: build/requirements.stamp
+	@test -n "$(RUN)" || { echo 'name the run the plots come from: make plots RUN="signoff run $(CONFIG) at COMMIT"'; exit 1; }
+	$(PYTHON) scripts/plots.py build/signoff/bazvi --run "$(RUN)"

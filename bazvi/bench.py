@@ -49,12 +49,21 @@ class Part:
             lines.append(f".param vdd={vdd}")
         codes = {f"gt{bit}": level for bit, level in enumerate(gt_pins(gt))}
         codes |= {f"zt{bit}": level for bit, level in enumerate(zt_pins(zt))}
-        # Run every deck on one thread
+        # Run every deck on one thread, printing ten digits
         start = body.index(".control") + 1
-        body = [*body[:start], "set num_threads=1", *body[start:]]
+        body = [*body[:start], "set num_threads=1", "set numdgt=10", *body[start:]]
         lines += [f".include {self.netlist}", f".include {ROOT / 'benches' / 'harness.sp'}",
                   ".param " + " ".join(f"{name}={level}" for name, level in codes.items()),
                   "vdd VDD 0 {vdd}", *body, ".end", ""]
+        return "\n".join(lines)
+
+    def block_deck(self, title, circuit, control, temp=None):
+        """A deck of blocks alone, with their stand-ins; temp overrides the corner's where given."""
+        lines = [f"* {title}", f".include {self.header}"]
+        if temp is not None:
+            lines.append(f".temp {temp}")
+        lines += [f".include {self.netlist}", *circuit, ".control", "set num_threads=1", "set numdgt=10",
+                  *control, ".endc", ".end", ""]
         return "\n".join(lines)
 
     def simulate(self, name, text, wanted):
@@ -81,6 +90,16 @@ class Part:
         values = self.simulate(name, self.deck(f"IOUT at the input ends, GT {gt} ZT {zt}", body, gt, zt, temp, vdd),
                                ["i_low", "i_high"])
         return values["i_low"], values["i_high"]
+
+    def levels(self, gt, zt, temp=None, vdd=None, name="levels"):
+        """IOUT at VIN = 1.0, 1.5 and 2.0 V."""
+        middle = (VIN_LOW + VIN_HIGH) / 2
+        body = ["vin_drive vin_drive 0 dc 1.5", ".control", f"dc vin_drive {VIN_LOW} {VIN_HIGH} {middle - VIN_LOW}",
+                "let i_low = i(vam)[0]", "let i_mid = i(vam)[1]", "let i_high = i(vam)[2]",
+                "print i_low", "print i_mid", "print i_high", ".endc"]
+        text = self.deck(f"IOUT at the input ends and mid-scale, GT {gt} ZT {zt}", body, gt, zt, temp, vdd)
+        values = self.simulate(name, text, ["i_low", "i_mid", "i_high"])
+        return values["i_low"], values["i_mid"], values["i_high"]
 
     def middle(self, gt, zt, temp=None, vdd=None, name="middle"):
         """IOUT at VIN = 1.5 V."""

@@ -2,6 +2,7 @@
 * A linear sweep is used because a decade sweep stops short of 25 kHz.
 * GT = 0 is the lowest resistance and so the highest gain from every noise source to IOUT.
 * benches/noise.py sums the gain resistors' own share from the per-device totals written here.
+* noise_spectrum.txt holds the output noise density across the 5 kohm load, for the datasheet plot.
 
 .include harness.sp
 
@@ -13,6 +14,8 @@ vin_drive vin_drive 0 dc 1.5 ac 1
 .control
 set num_threads=1
 noise v(iout_load) vin_drive lin 2500 10 25k 1
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let noise_na = onoise_total/5k*1e9
 print noise_na

@@ -2,6 +2,7 @@
 * The top level is built here from its leaves, as in ip/bazvi.sp, with Tian's probe between
 * the push-pull output and X. Both probe sources are zero in the operating point, so the loop
 * is never opened. Keep the instances and wire loads equal to ip/bazvi.sp.
+* loop_gt<code>_vin<level>.txt holds each case's loop gain magnitude and phase, for the datasheet plot.
 
 .include harness_io.sp
 
@@ -29,6 +30,7 @@ cw_iout IOUT VSS 10f
 
 .control
 set num_threads=1
+save v(xpp) v(x) i(vstb)
 let pm_worst = 1000
 let ugf_lowest = 1e12
 foreach code 0 1
@@ -53,6 +55,7 @@ foreach code 0 1
     let loop = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
     let loop_mag = abs(loop)
     let loop_phase = 180/pi*cph(loop)
+    wrdata loop_gt{$code}_vin{$level}.txt loop_mag loop_phase
     meas ac ugf when loop_mag=1 fall=1
     meas ac phase_at_ugf find loop_phase at=ugf
     let pm = 180 + phase_at_ugf

@@ -31,7 +31,8 @@ to P5, and the crossings record C1 to C3. "Bench row" means a row of ``signoff/b
      - The mirror copies the capacitor current at X, so 5 to 20 pF there makes IOUT lead VIN
        by 0.7 us or more, and a 25 kHz full-scale sine tracks 11 to 25 uA off.
      - Blocker
-     - As R1. C_X is about 0.1 pF. The model, not built yet, is to carry the s C_X R term.
+     - As R1. C_X is about 0.1 pF. The model takes IOUT's lag from the closed loop's phase at
+       25 kHz at each input level, which holds the s C_X R term with the rest of the loop.
      - Rows function_typical and function (transfer bench). The tracking measurement fits a lag
        only, and its test shows that a lead is not fitted away.
    * - R3
@@ -145,9 +146,12 @@ to P5, and the crossings record C1 to C3. "Bench row" means a row of ``signoff/b
      - Comparing the model with the transistors after separate trims fails an accurate model
        by a whole trim step.
      - Major
-     - Not built here: the model comes later. Its agreement row compares at the nominal codes,
-       as the row says.
-     - Row model_agreement, listed in signoff/pending.
+     - The model bench compares the gain error of each half at the nominal codes (GT = 13,
+       z = 0). Its trimmed figures take the codes that the production solver gave the
+       transistors at the same corner; the model never trims itself. ``make solver-check``
+       calls a code best when it is nearest the solver's own target and records the 27 C
+       errors beside it (doc/solver.rst).
+     - Row model_agreement (model bench), doc/solver.rst.
    * - P4
      - Shrinking the mirror units cannot be cleared by the full-scale rows, which cancel the
        halves' gain difference, and new units without new class-AB references would raise the
