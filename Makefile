@@ -47,7 +47,7 @@ layout:
 layout-png: layout
 	klayout -zz -r scripts/render_layout.py
 
-.PHONY: crossings mismatch solver-check plots
+.PHONY: crossings mismatch solver-check plots results
 
 # Run the block benches at the crossings and record them in doc/crossings.rst
 crossings:
@@ -65,3 +65,8 @@ solver-check: layout
 plots: build/requirements.stamp
 	@test -n "$(RUN)" || { echo 'name the run the plots come from: make plots RUN="signoff run $(CONFIG) at COMMIT"'; exit 1; }
 	$(PYTHON) scripts/plots.py build/signoff/bazvi --run "$(RUN)"
+
+# Write the results tables of README.md and doc/datasheet.rst from the same run's reports
+results:
+	@test -n "$(RUN)" || { echo 'name the run the tables come from: make results RUN="signoff run $(CONFIG) at COMMIT"'; exit 1; }
+	$(PYTHON) scripts/results.py --run "$(RUN)"

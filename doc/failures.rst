@@ -124,3 +124,23 @@ DAC
 - The LSB read 2.4 % low, 9.4 nA of error at full code. Cause: the reference copy ran at
   0.4 V of source-drain against the 1.1 V diode. Fix: stacked upper devices on the reference
   units, which also removed a bias loop that had a zero-current state.
+
+Behavioural model
+-----------------
+
+- The model bench's amplifier deck took 97 s a temperature against 3 s by hand. Cause: signoff
+  runs ngspice with ``ngbehavior=hsa``, under which each DC point of the class-AB loop needs
+  dynamic gmin stepping, and the sweep had 201 points. Fix: a coarse sweep of 21 points and a
+  fine one of 19 over crossover; time a bench deck with signoff's own .spiceinit.
+- The amplifier deck's .noise run stopped with "no data saved", and later with a failed
+  operating point after the run at VIN = 2.0 V. Cause: a ``save`` list again, and a solve that
+  started from the last input level. Fix: no save list, and the noise run right after the AC
+  point at 1.5 V.
+- The spectra were read from ``noise1``, which did not exist. Cause: ngspice numbers plots with
+  one counter across analyses, so after seventeen AC runs the spectrum was ``noise10``. Fix:
+  ``setplot previous`` after each noise run.
+- The loop lag was first read as tan(-phase)/omega and taken as a first-order lag. Under the
+  planted compensation fault IOUT leads VIN by 28 degrees at 25 kHz, the lag came out negative,
+  and the model refused it. Fix: the lag is the phase delay, and the model delays the input
+  by it, so that a lead, as capacitance at X gives, is carried as a negative delay. Both forms
+  gave 1.59 and 1.65 uA of 25 kHz residue at tt against 1.55 uA on the transistors.

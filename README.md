@@ -66,78 +66,54 @@ a function that reads a part.
 
 ## Results
 
-Every figure below comes from the whole sign-off run `signoff run signoff/bazvi.toml -j 4` at
-commit c0ecee7 on 2026-12-25, which took 11 min 28 s on 4 cores (41 CPU-minutes), after
-`signoff run signoff/bazvi_mirror.toml`. `.ci/run` on a clean clone at commit 22ae6f0, whose
-circuits and benches are those of c0ecee7, printed the same figures in 6 min 25 s on 8 cores.
-The output mirror is simulated from its extracted layout (capacitance only) and the bias,
-amplifier, gain string and DAC from their schematics with junction areas and estimated wire
-loads, so "extracted mirror" in the table means that mix. None comes from the model, which is not built yet. The table gives the worst value over
-the corners tt, ss_cold, ff_hot, ss_rlow and ff_rhigh and over the temperatures, supplies and
-mismatch samples that each row names, after one trim at 27 C and 3.3 V where the row asks for
-it.
+The figures below come from one whole sign-off run, named at the head of the tables, after
+`make layout`: `signoff run` on both configurations, at every corner (tt, ss_cold, ff_hot,
+ss_rlow, ff_rhigh) and over the temperatures, supplies and mismatch samples that each row
+names, after one trim at 27 C and 3.3 V where the row asks for it. The output mirror is
+simulated from its extracted layout (capacitance only) and the bias, amplifier, gain string and
+DAC from their schematics with junction areas and estimated wire loads; "schematic, extracted
+mirror" in the table means that mix. `scripts/results.py` writes the tables here and in
+[doc/datasheet.rst](doc/datasheet.rst) from the run's reports, so both carry the same figures
+and the same run. The model rows come from `bazvi/model.py`, fitted at each corner from block
+simulations of the same run (benches/model.py).
 
-| Row | Limit | Worst | Where | From | Status |
-|---|---|---|---|---|---|
-| full_scale | max 2 % | 1.13 % | tt temp=27 vdd=3.6 | extracted mirror | met |
-| full_scale_mismatch | max 2 % | 1.18 % | tt sample 2 | extracted mirror | met |
-| zero_scale | max 2 uA | 0.0042 uA | ff_hot temp=70 | extracted mirror | met |
-| zero_scale_mismatch | max 2 uA | 0.358 uA | tt temp=0 sample 8 | extracted mirror | met |
-| zero_scale_dac_corners | max 2 uA | 0.424 uA | ff_hot temp=27 sample 1 | extracted mirror | met |
-| zero_scale_spread | max 2 uA (3 sigma) | 0.400 uA | ss_cold, 20 samples | extracted mirror | met |
-| inl | max 1 uA | 0.0067 uA | ss_cold | extracted mirror | met |
-| inl_mismatch | max 1 uA | 0.213 uA | ss_cold sample 10 | extracted mirror | met |
-| settling | max 10 us | 2.86 us | ff_rhigh | extracted mirror | met |
-| settling_hot_low_r | max 10 us | 2.01 us | ss_rlow temp=70 | extracted mirror | met |
-| phase_margin | min 55 deg | 62.2 deg | ss_rlow | extracted mirror | met |
-| phase_margin_hot_low_r | min 55 deg | 62.6 deg | ss_rlow temp=70 | extracted mirror | met |
-| noise | max 50 nA | 5.12 nA | ss_cold temp=70 | extracted mirror | met |
-| quiescent | max 60 uA | 45.4 uA | tt | extracted mirror | met |
-| function_typical | max 4 uA | 1.68 uA | tt | extracted mirror | met |
-| function | max 8 uA | 2.66 uA | ss_cold | extracted mirror | met |
-| startup | max 50 us | 10.8 us | ss_cold | extracted mirror | met |
-| model_agreement | max 0.5 % | no figure | - | - | not measured |
-| full_scale_copy | max 2 % | 0.038 % | ss_cold | extracted mirror alone | met |
-| full_scale_temperature | max 3 % | 2.37 % | tt temp=0 | extracted mirror | met (stretch) |
-| zero_drift | max 0.5 uA | 0.014 uA | tt sample 6 | extracted mirror | met (stretch) |
-| tracking_25k | max 1 uA | 2.35 uA | ss_cold | extracted mirror | missed (stretch) |
-| thd_25k | max -48 dB | -38.6 dB | ss_cold | extracted mirror | missed (stretch) |
-| zero_untrimmed | no limit | -0.0007 uA | tt | extracted mirror | measured (stretch) |
-| zero_untrimmed_mean | no limit | 0.036 uA | tt, mean of 20 samples | extracted mirror | measured (stretch) |
-| zero_untrimmed_sigma | no limit | 0.214 uA | tt, sigma of 20 samples | extracted mirror | measured (stretch) |
-| mirror_area | no limit | 47,499 um2 | 426.7 x 111.3 um | layout | measured (stretch) |
+<!-- results: begin, written by scripts/results.py -->
+
+<!-- results: end -->
 
 The quiescent row holds the zero-scale DAC at full code (z = +15), whose 7.5 uA flows into the
 ADC load. At z = 0 the same bench reads 40.0 uA at tt. The row holds typical alone. Away from
 it the supply current follows the beta-multiplier bias, which runs up to 1.55 times its design
 value: at full code the bench reads 65.2 uA at ff_hot and 66.2 uA at ss with low resistors,
 70 C and 3.0 V (58.5 and 59.7 uA at z = 0), from `signoff sim signoff/bazvi.toml iq --corner
-ff_hot` and `--corner ss_rlow --at temp=70 --at vdd=3.0` at commit c0ecee7.
+ff_hot` and `--corner ss_rlow --at temp=70 --at vdd=3.0` at commit c0ecee7, whose circuits
+are those of the run above.
 
-At 25 kHz the residue after fitting offset, gain and delay is 0.82 to 2.35 uA and THD is
--44.5 to -38.6 dB over the five corners, against an LSB of 0.78 uA of the 8-bit ADC that
-Bazvi feeds ("Voltage-to-current converter in CMOS technology for an analog/digital converter
-of a system on chip", section 4.1). Both project rows are missed. The loop delays IOUT most
-through crossover, where each half's gm is that of its 0.75 uA idle current; doc/failures.rst
-records four attempts and why the rest is out of reach at this idle current.
+At 25 kHz the residue after fitting offset, gain and delay is missed at every corner against
+the 1 uA stretch row, and so is THD against -48 dB; the ADC that Bazvi feeds has an LSB of
+0.78 uA ("Voltage-to-current converter in CMOS technology for an analog/digital converter of a
+system on chip", section 4.1). The loop delays IOUT most through crossover, where each half's
+gm is that of its 0.75 uA idle current. The model, which takes that delay from the amplifier
+block's phase at 25 kHz at each input level, predicts the residue at each corner within about
+10 % of the transistors, and shows it falling in proportion to the input frequency.
+doc/failures.rst records four attempts and why the rest is out of reach at this idle current.
 
 The mirror's own configuration passes whole: `signoff run signoff/bazvi_mirror.toml` ends
-SIGNOFF PASS at commit c0ecee7, with zero DRC errors in the kit's KLayout deck and Magic's
-rules, an LVS match of 84 devices and 8 ports, and its planted layout fault caught by LVS.
-The mirror headroom bench (blk_mirror_margin, GT = 0 so 1.5 times full-scale current at the
-low sheet, IOUT held at 1.15 and 2.15 V) keeps every signal device at least 0.112 V above
-VDSAT at the five corners and their crossings (doc/crossings.rst).
+SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match of
+84 devices and 8 ports, and its planted layout fault caught by LVS. The mirror headroom bench
+(blk_mirror_margin, GT = 0 so 1.5 times full-scale current at the low sheet, IOUT held at 1.15
+and 2.15 V) keeps every signal device at least 0.112 V above VDSAT at the five corners and
+their crossings (doc/crossings.rst).
 
-Only `SIGNOFF PASS` is signed off. The converter's run ends `SIGNOFF OPEN`, because the parts
-listed in `signoff/pending` are not built yet: the behavioural model, its agreement row and its
-fault. The two 25 kHz stretch rows and the bias window at the hot low-resistor crossing are
-listed there too.
+Only `SIGNOFF PASS` is signed off. The converter's run ends `SIGNOFF OPEN`, because the two
+25 kHz stretch rows are missed and the bias window at the hot low-resistor crossing is outside
+its record; all three stand in `signoff/pending` with their figures.
 
 ## Using it
 
 You need the project's sign-off command `signoff`, ngspice, Magic, Netgen and KLayout with its
 Python module (`$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy,
-pytest and klayout (`requirements.txt`).
+pytest, klayout and matplotlib (`requirements.txt`; matplotlib serves `make plots` alone).
 
 | Command | What it does |
 |---|---|
@@ -149,11 +125,16 @@ pytest and klayout (`requirements.txt`).
 | `make blocks` | runs every block bench at the typical corner |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply and temperature ranges and writes doc/crossings.rst |
 | `make mismatch` | runs the mismatch rows over 50 samples at ss_cold and ff_hot and writes doc/mismatch.rst |
+| `make solver-check` | trims the transistors at tt, ss_cold and ff_hot, reads the neighbouring codes, and writes doc/solver.rst |
+| `make yield` | draws 1000 parts from the block benches' mismatch sigmas, trims each through the model, and writes doc/yield.rst |
+| `make plots RUN="..."` | writes the datasheet's plots into doc/ from the whole run in build/signoff/bazvi, naming that run |
+| `make results RUN="..."` | writes the results tables of this README and doc/datasheet.rst from the same run's reports |
 
 `.ci/run` installs what the checks use, runs `make test`, draws the mirror, runs `signoff run`
 whole on each configuration in `signoff/` (`bazvi.toml` and `bazvi_mirror.toml`), and prints
-`signoff/pending`. The crossings and mismatch records take 3 and 20 minutes with two cores,
-so they stay out of CI; each records its commit and fails when a block misses a criterion.
+`signoff/pending`. The crossings, mismatch, solver and yield records take minutes to tens of
+minutes, so they stay out of CI; each records its commit and its run time, and fails when what
+it checks is missed.
 
 ## Layout of the project
 
@@ -161,9 +142,9 @@ so they stay out of CI; each records its commit and fails when a block misses a 
 |---|---|
 | `ip/` | one subcircuit a file: `bazvi_bias`, `bazvi_amp`, `bazvi_mirror`, `bazvi_gain`, `bazvi_dac`, and the top cell `bazvi`; the mirror and gain netlists and the amplifier's class-AB reference units are written by `scripts/gen_mirror.py` and `scripts/gen_gain.py` (`make netlists`), the rest is hand-written |
 | `layout/` | `bazvi_mirror.py`, the klayout.db script that draws the mirror from the same unit table |
-| `benches/` | one bench for each row; `trimmed.py` serves the rows that need a trimmed part |
+| `benches/` | one bench for each row; `trimmed.py` serves the rows that need a trimmed part, `model.py` fits the model from block runs and holds it against the transistors, `solver_check.py` serves `make solver-check` |
 | `benches/blocks/` | block benches, run with `signoff sim signoff/bazvi.toml blk_NAME --corner tt`; `mirror_copy.sp` serves the drawn mirror's row |
-| `bazvi/` | trim solver, measurements, trimmed-part bench driver |
-| `scripts/` | netlist writers, the layout picture, and the crossings and mismatch records |
+| `bazvi/` | trim solver, behavioural model, measurements, trimmed-part bench driver |
+| `scripts/` | netlist writers, the layout picture, the crossings, mismatch, solver and yield records, the plots and the results tables |
 | `signoff/` | both sign-off configurations, their locked limits and the pending list |
-| `doc/` | design review, design failures, crossings and mismatch records, layout picture |
+| `doc/` | the datasheet, design review, design failures, the records, and the plots |
