@@ -154,6 +154,37 @@ A typical part needs two or three pairs of readings. ``make solver-check`` compa
 solver's codes with the best neighbouring codes on the transistors at tt, ss_cold and ff_hot
 (doc/solver.rst), and ``make yield`` trims 1000 drawn parts through the model (doc/yield.rst).
 
+Behavioural model
+-----------------
+
+``bazvi/model.py`` is the converter's behavioural model for system simulation and yield work.
+It writes the transfer as the blocks make it:
+
+.. code-block:: text
+
+    V(X)   = VIN + e(VIN, T)                                  amplifier offset and loop gain
+    I_X    = (V(X) - VREF) / (R(GT, V(X), T) + 100 ohm) + I_Z(z, V(X), T)
+    I_P - I_N = I_X, the idle half following the class-AB table
+    IOUT   = N_P(I_P, V_O) I_P - N_N(I_N, V_O) I_N,   V_O = 1.65 V + 5 kohm x IOUT
+    IOUT(t) = IOUT_static(VIN(t - tau(VIN(t))))               the loop's delay at 25 kHz
+    S_IOUT = N^2 (S_VX / (R + 100 ohm)^2 + S_R + S_Z) + S_M     output noise density
+
+The model bench (``signoff sim signoff/bazvi.toml model --corner C``) fits every term at the
+corner from block simulations: R(GT) for all 32 codes at X = 1.0 and 2.0 V and at 0, 27 and
+70 C from the gain string; I_Z for all 31 codes at three X levels and three temperatures from
+the DAC fed by the bias block; e(VIN) over the input at three temperatures, the class-AB split,
+the delay at 17 input levels and the noise at X from the amplifier closed through the mirror
+and the gain string; each mirror half's ratio against unit current and IOUT level, and its
+output noise with the push-pull current held, from the mirror; and the noise currents of the
+string at GT = 0 and the DAC at z = +15. It writes the fitted model to model.json in its run
+folder, which ``bazvi.model.from_dict`` reads back.
+
+What it leaves out: the supply is the corner's, so the model does not move with VDD within a
+corner; the mirror, the class-AB split, the delay and the noise are read at the corner's own
+temperature only; and the delay is read from small-signal phase at each input level, so the
+large-signal slewing of a fast step is not in it. Use the transistor benches for settling,
+start-up and stability.
+
 Results
 -------
 
@@ -165,6 +196,294 @@ from their schematics with junction areas and estimated wire loads, and the outp
 its extracted layout (capacitance only).
 
 .. results: begin, written by scripts/results.py
+
+Run: signoff run signoff/bazvi.toml -j 5 at commit 5d9b053 on 2026-12-25, 15 min 56 s, after signoff run signoff/bazvi_mirror.toml. Verdicts: bazvi.toml SIGNOFF PASS, bazvi_mirror.toml SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - From
+     - Status
+   * - full_scale
+     - max 2 %
+     - 1.13 %
+     - tt temp=27 vdd=3.6
+     - schematic, extracted mirror
+     - met
+   * - zero_scale
+     - max 2 uA
+     - 0.0041838 uA
+     - ff_hot temp=70
+     - schematic, extracted mirror
+     - met
+   * - inl
+     - max 1 uA
+     - 0.0066931 uA
+     - ss_cold
+     - schematic, extracted mirror
+     - met
+   * - settling
+     - max 10 us
+     - 2.8643 us
+     - ff_rhigh
+     - schematic, extracted mirror
+     - met
+   * - phase_margin
+     - min 55 deg
+     - 62.176 deg
+     - ss_rlow
+     - schematic, extracted mirror
+     - met
+   * - noise
+     - max 50 nA
+     - 5.1218 nA
+     - ss_cold temp=70
+     - schematic, extracted mirror
+     - met
+   * - quiescent
+     - max 60 uA
+     - 45.448 uA
+     - tt
+     - schematic, extracted mirror
+     - met
+   * - full_scale_mismatch
+     - max 2 %
+     - 1.1801 %
+     - tt temp=27 sample 2
+     - schematic, extracted mirror
+     - met
+   * - zero_scale_mismatch
+     - max 2 uA
+     - 0.35827 uA
+     - tt temp=0 sample 8
+     - schematic, extracted mirror
+     - met
+   * - function_typical
+     - max 4 uA
+     - 1.6842 uA
+     - tt
+     - schematic, extracted mirror
+     - met
+   * - function
+     - max 8 uA
+     - 2.6609 uA
+     - ss_cold
+     - schematic, extracted mirror
+     - met
+   * - startup
+     - max 50 us
+     - 10.829 us
+     - ss_cold
+     - schematic, extracted mirror
+     - met
+   * - model_agreement
+     - max 0.5 %
+     - 0.0028714 %
+     - ss_rlow
+     - model against schematic, extracted mirror
+     - met
+   * - full_scale_temperature
+     - max 3 %
+     - 2.3733 %
+     - tt temp=0
+     - schematic, extracted mirror
+     - met (stretch)
+   * - zero_drift
+     - max 0.5 uA
+     - 0.014032 uA
+     - tt sample 6
+     - schematic, extracted mirror
+     - met (stretch)
+   * - zero_untrimmed
+     - no limit
+     - -0.00069613 uA
+     - tt
+     - schematic, extracted mirror
+     - measured (stretch)
+   * - zero_untrimmed_mean
+     - no limit
+     - 0.035575 uA
+     - tt, mean of 20 samples
+     - schematic, extracted mirror
+     - measured (stretch)
+   * - zero_untrimmed_sigma
+     - no limit
+     - 0.21425 uA
+     - tt, sigma of 20 samples
+     - schematic, extracted mirror
+     - measured (stretch)
+   * - mirror_area
+     - no limit
+     - 47499 um2
+     - the bounding box of bazvi_mirror
+     - layout
+     - measured (stretch)
+   * - zero_scale_dac_corners
+     - max 2 uA
+     - 0.42395 uA
+     - ff_hot temp=27 sample 1
+     - schematic, extracted mirror
+     - met
+   * - tracking_25k
+     - max 1 uA
+     - 2.3539 uA
+     - ss_cold
+     - schematic, extracted mirror
+     - missed (stretch)
+   * - thd_25k
+     - max -48 dB
+     - -38.629 dB
+     - ss_cold
+     - schematic, extracted mirror
+     - missed (stretch)
+   * - inl_mismatch
+     - max 1 uA
+     - 0.21269 uA
+     - ss_cold sample 10
+     - schematic, extracted mirror
+     - met
+   * - zero_scale_spread
+     - max 2 uA
+     - 0.39956 uA
+     - ss_cold, 3sigma of 20 samples
+     - schematic, extracted mirror
+     - met
+   * - phase_margin_hot_low_r
+     - min 55 deg
+     - 62.583 deg
+     - ss_rlow temp=70
+     - schematic, extracted mirror
+     - met
+   * - settling_hot_low_r
+     - max 10 us
+     - 2.0102 us
+     - ss_rlow temp=70
+     - schematic, extracted mirror
+     - met
+   * - full_scale_copy
+     - max 2 %
+     - 0.037771 %
+     - ss_cold
+     - extracted mirror alone
+     - met
+
+The model against the transistors, from the model bench of the same run, at each corner's own temperature and supply; the gain errors are at the nominal codes (GT = 13, z = 0), the rest at the codes that the solver gave the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain error, upper half: model / transistors (%)
+     - Gain error, lower half: model / transistors (%)
+     - Agreement (%)
+     - Trim codes GT, z
+     - Full scale: model / transistors (%)
+     - IOUT at 1.5 V: model / transistors (uA)
+   * - tt
+     - -0.2749 / -0.2747
+     - -0.2644 / -0.2636
+     - 0.0008005
+     - 12, 0
+     - 1.118 / 1.119
+     - -0.001011 / -0.0007654
+   * - ss_cold
+     - -10.57 / -10.57
+     - -10.56 / -10.56
+     - 0.001959
+     - 4, 0
+     - 2.216 / 2.216
+     - -0.0008394 / -0.0006975
+   * - ff_hot
+     - 13.33 / 13.33
+     - 13.34 / 13.34
+     - 0.0003249
+     - 24, 0
+     - 1.773 / 1.772
+     - -0.004373 / -0.004184
+   * - ss_rlow
+     - 19.15 / 19.15
+     - 19.17 / 19.17
+     - 0.002871
+     - 25, 0
+     - 2.026 / 2.027
+     - -0.0009294 / -0.000753
+   * - ff_rhigh
+     - -14.97 / -14.97
+     - -14.96 / -14.96
+     - 0.002184
+     - 3, 0
+     - 1.297 / 1.295
+     - -0.001481 / -0.001342
+
+The model's own figures at the same codes, as model / transistors where the row holds the same figure at that corner in the same run: INL against inl, the full scale at 0 and 70 C against full_scale_temperature, the noise (GT = 0, z = +15, at the corner's own temperature) against noise, which runs at ss_cold alone, and the 25 kHz residue and THD against tracking_25k and thd_25k. zero_drift holds mismatch samples at tt, so the model's nominal drift stands alone, and no row runs at 10 or 5 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - INL (uA)
+     - Full scale at 0 C (%)
+     - Full scale at 70 C (%)
+     - Zero drift (uA)
+     - Noise (nA)
+     - 25 kHz residue (uA)
+     - 25 kHz THD (dB)
+     - 10 kHz residue (uA)
+     - 5 kHz residue (uA)
+   * - tt
+     - 0.003771 / 0.004456
+     - 2.372 / 2.373
+     - 1.168 / 1.168
+     - 0.0006428
+     - 5.568
+     - 1.652 / 1.552
+     - -41.03 / -41
+     - 0.6613
+     - 0.3316
+   * - ss_cold
+     - 0.006065 / 0.006693
+     - 2.216 / 2.216
+     - 1.387 / 1.389
+     - 0.0003958
+     - 4.983 / 4.881
+     - 2.275 / 2.354
+     - -39.5 / -38.63
+     - 0.9116
+     - 0.4576
+   * - ff_hot
+     - 0.002193 / 0.002847
+     - 1.677 / 1.678
+     - 1.773 / 1.772
+     - 0.003164
+     - 6.413
+     - 1.07 / 0.8166
+     - -43.01 / -44.55
+     - 0.427
+     - 0.2134
+   * - ss_rlow
+     - 0.002916 / 0.003065
+     - 2.026 / 2.027
+     - 1.432 / 1.432
+     - 0.002939
+     - 6.004
+     - 1.441 / 1.097
+     - -42.06 / -43.55
+     - 0.5766
+     - 0.289
+   * - ff_rhigh
+     - 0.007044 / 0.006235
+     - 2.309 / 2.312
+     - 1.297 / 1.295
+     - 0.0004743
+     - 5.274
+     - 1.853 / 2.036
+     - -39.91 / -38.7
+     - 0.7421
+     - 0.3726
 
 .. results: end
 
@@ -238,6 +557,16 @@ Codes left at reset
     With GT = 13 and z = 0, untrimmed, the gain is off by the resistor's sheet spread, -15 to
     +19 % over the corners (model table), and the mid-scale output reads as the rows
     zero_untrimmed, zero_untrimmed_mean and zero_untrimmed_sigma give.
+
+Planted faults
+    The sign-off run plants two circuit faults in a copy and must see a row fail: the start-up
+    injector's gate on VDD (caught by startup, 228.6 us against 50 us) and the coupling
+    capacitors wired from GP to X as a textbook Miller capacitor (caught by phase_margin,
+    -3.9 deg against 55 deg). The second also moves the model: the amplifier block's phase at
+    25 kHz turns into a lead of 0.8 to 1.1 us, and the model's 25 kHz residue at tt rises from
+    1.65 to 18.8 uA (``signoff sim signoff/bazvi.toml model --corner tt`` on a patched copy at
+    commit 224acad). The drawn mirror's configuration plants a cascode drain left off IOUT,
+    which LVS catches.
 
 Area
     Only the output mirror is drawn: 426.7 x 111.3 um (47,499 um2). The other blocks have no

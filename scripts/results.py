@@ -10,6 +10,7 @@ hand-written. The run is named by --run, since a report does not record its comm
 """
 
 import argparse
+import csv
 import json
 import re
 import sys
@@ -32,18 +33,20 @@ MODEL_COLUMNS = [
     ("Full scale: model / transistors (%)", ("model_fs_error_pct", "transistor_fs_error_pct")),
     ("IOUT at 1.5 V: model / transistors (uA)", ("model_i_mid_ua", "transistor_i_mid_ua")),
 ]
-MODEL_ONLY = [
-    ("Corner", None),
-    ("INL (uA)", "model_inl_ua"),
-    ("Full scale at 0 C (%)", "model_fs_error_0c_pct"),
-    ("Full scale at 70 C (%)", "model_fs_error_70c_pct"),
-    ("Zero drift (uA)", "model_drift_ua"),
-    ("Noise (nA)", "model_noise_na"),
-    ("25 kHz residue (uA)", "model_track_residue_ua"),
-    ("25 kHz THD (dB)", "model_thd_db"),
-    ("10 kHz residue (uA)", "model_track_residue_10k_ua"),
-    ("5 kHz residue (uA)", "model_track_residue_5k_ua"),
+# Model figures against the rows that hold the same figure on the transistors: (title, model figure,
+# row, where in values.csv with {corner} for the corner, or None for a row that runs elsewhere)
+MODEL_ROWS = [
+    ("INL (uA)", "model_inl_ua", "inl", "{corner}"),
+    ("Full scale at 0 C (%)", "model_fs_error_0c_pct", "full_scale_temperature", "{corner} temp=0"),
+    ("Full scale at 70 C (%)", "model_fs_error_70c_pct", "full_scale_temperature", "{corner} temp=70"),
+    ("Zero drift (uA)", "model_drift_ua", "zero_drift", None),
+    ("Noise (nA)", "model_noise_na", "noise", "{corner} temp={temp}"),
+    ("25 kHz residue (uA)", "model_track_residue_ua", "tracking_25k", "{corner}"),
+    ("25 kHz THD (dB)", "model_thd_db", "thd_25k", "{corner}"),
+    ("10 kHz residue (uA)", "model_track_residue_10k_ua", None, None),
+    ("5 kHz residue (uA)", "model_track_residue_5k_ua", None, None),
 ]
+CORNER_TEMPS = {"tt": 27, "ss_cold": 0, "ff_hot": 70, "ss_rlow": 0, "ff_rhigh": 70}
 
 
 class ResultsError(RuntimeError):
@@ -79,25 +82,35 @@ def read_table(folder):
 def rows_of(folder):
     """(name, limit, worst, unit, where, source, status) for each spec row, in the report's order."""
     report = read_report(folder)
-    items = [item for item in report["checks"]["spec"]["items"] if item["name"] != "corners"]
+    try:
+        # Name the table's rows by the report's figures, which come in the table's order
+        names = [key.split(".", 1)[1] for key in report["figures"] if key.startswith("spec.")]
+        gating = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+    except (KeyError, TypeError, AttributeError) as error:
+        raise ResultsError(f"{folder}/report.json lacks its spec figures or items: {error}") from None
     table = read_table(folder)
-    if len(items) != len(table):
-        raise ResultsError(f"{folder}: {len(items)} rows in report.json, {len(table)} in spec/table.md")
+    if len(names) != len(table):
+        raise ResultsError(f"{folder}: {len(names)} rows in report.json, {len(table)} in spec/table.md")
     rows = []
-    for item, row in zip(items, table):
+    for name, row in zip(names, table):
         status = row["Status"]
         match = re.match(r"(met|missed|measured|not measured)(?: on the (.+?))?( \(stretch\))?$", status)
         if not match:
-            raise ResultsError(f"unread status {status!r} of row {item['name']}")
+            raise ResultsError(f"unread status {status!r} of row {name}")
         word, source, stretch = match.groups()
-        if word == "met" and item["status"] != "pass" or word == "missed" and item["status"] == "pass":
-            raise ResultsError(f"row {item['name']}: report says {item['status']}, table says {status}")
+        figure = report["figures"][f"spec.{name}"]
+        if row["Worst"] and (figure is None or abs(float(row["Worst"]) - figure) > 1e-4 * max(abs(figure), 1e-12)):
+            raise ResultsError(f"row {name}: table's worst {row['Worst']} is not the report's {figure}")
+        if not stretch and (name not in gating or (word == "met") != (gating[name] == "pass")):
+            raise ResultsError(f"row {name}: report says {gating.get(name)}, table says {status}")
         limit = row["Limit"].replace("at most", "max").replace("at least", "min")
         unit = row["Unit"]
         limit = f"{limit} {unit}" if limit != "no limit" else limit
         worst = f"{row['Worst']} {unit}" if row["Worst"] else "no figure"
-        source = {"schematic": "schematic, extracted mirror"}.get(source, source) if source else "-"
-        rows.append((item["name"], limit, worst, row["Where"] or "-", source,
+        source = {"schematic": "schematic, extracted mirror"}.get(source, source) if source else "layout"
+        if name == "model_agreement":
+            source = "model against schematic, extracted mirror"
+        rows.append((name, limit, worst, row["Where"] or "-", source,
                      word + (" (stretch)" if stretch else "")))
     return report["verdict"], rows
 
@@ -112,7 +125,7 @@ def model_figures(folder):
         except OSError as error:
             raise ResultsError(f"cannot read {path}: {error}") from None
         values = {name: float(value) for name, value in re.findall(rf"(?m)^(\w+) = ({NUMBER})$", text)}
-        wanted = {key for _, keys in MODEL_COLUMNS if keys for key in keys} | {key for _, key in MODEL_ONLY if key}
+        wanted = {key for _, keys in MODEL_COLUMNS if keys for key in keys} | {key for _, key, *_ in MODEL_ROWS}
         if missing := sorted(wanted - values.keys()):
             raise ResultsError(f"{path} printed no {', '.join(missing)}")
         figures[corner] = values
@@ -125,12 +138,39 @@ def number(value, digits=4):
     return f"{value:.{digits}g}"
 
 
-def model_tables(figures):
+def read_values(folder):
+    """{(row, where): value} from signoff's spec/values.csv."""
+    path = folder / "spec" / "values.csv"
+    try:
+        lines = list(csv.reader(path.read_text().splitlines()))
+    except OSError as error:
+        raise ResultsError(f"cannot read {path}: {error}") from None
+    if not lines or lines[0][:3] != ["row", "where", "value"]:
+        raise ResultsError(f"{path} has no header of row, where and value")
+    values = {}
+    for cells in lines[1:]:
+        try:
+            values[(cells[0], cells[1])] = float(cells[2])
+        except (IndexError, ValueError):
+            raise ResultsError(f"unread line {cells!r} in {path}") from None
+    return values
+
+
+def model_tables(figures, values):
     agree = [[corner] + [" / ".join(number(figures[corner][key]) for key in keys) if len(keys) == 2 and
                          not keys[0].startswith("trim") else ", ".join(number(figures[corner][key]) for key in keys)
                          for _, keys in MODEL_COLUMNS[1:]] for corner in CORNERS]
-    only = [[corner] + [number(figures[corner][key]) for _, key in MODEL_ONLY[1:]] for corner in CORNERS]
-    return ([title for title, _ in MODEL_COLUMNS], agree), ([title for title, _ in MODEL_ONLY], only)
+    only = []
+    for corner in CORNERS:
+        cells = [corner]
+        for _, key, row, where in MODEL_ROWS:
+            model = number(figures[corner][key])
+            # Set the row's transistor figure beside the model's where the row runs at this corner
+            place = where.format(corner=corner, temp=CORNER_TEMPS[corner]) if where else None
+            cells.append(f"{model} / {number(values[(row, place)])}" if (row, place) in values else model)
+        only.append(cells)
+    header = ["Corner"] + [title for title, *_ in MODEL_ROWS]
+    return ([title for title, _ in MODEL_COLUMNS], agree), (header, only)
 
 
 def markdown(header, rows):
@@ -165,21 +205,24 @@ def main(arguments):
         verdict, rows = rows_of(build / "bazvi")
         mirror_verdict, mirror_rows = rows_of(build / "bazvi_mirror")
         figures = model_figures(build / "bazvi")
+        values = read_values(build / "bazvi")
     except ResultsError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
     header = ["Row", "Limit", "Worst", "Where", "From", "Status"]
     all_rows = [list(row) for row in rows] + [[*row[:4], "extracted mirror alone", row[5]] for row in mirror_rows]
-    (agree_header, agree), (only_header, only) = model_tables(figures)
+    (agree_header, agree), (only_header, only) = model_tables(figures, values)
     intro = (f"Run: {options.run}. Verdicts: bazvi.toml SIGNOFF {verdict}, bazvi_mirror.toml SIGNOFF "
              f"{mirror_verdict}.")
     model_intro = ("The model against the transistors, from the model bench of the same run, at each corner's "
                    "own temperature and supply; the gain errors are at the nominal codes (GT = 13, z = 0), the rest at "
                    "the codes that the solver gave the transistors.")
-    model_only = ("The model's own figures at the same codes, each to be read against its row: INL against inl, "
-                  "the full scale at 0 and 70 C against full_scale_temperature, the drift against zero_drift, the "
-                  "noise (GT = 0, z = +15, at the corner's temperature) against noise, and the 25 kHz residue and "
-                  "THD against tracking_25k and thd_25k.")
+    model_only = ("The model's own figures at the same codes, as model / transistors where the row holds the same "
+                  "figure at that corner in the same run: INL against inl, the full scale at 0 and 70 C against "
+                  "full_scale_temperature, the noise (GT = 0, z = +15, at the corner's own temperature) against "
+                  "noise, which runs at ss_cold alone, and the 25 kHz residue and THD against tracking_25k and "
+                  "thd_25k. zero_drift holds mismatch samples at tt, so the model's nominal drift stands alone, "
+                  "and no row runs at 10 or 5 kHz.")
     readme_body = "\n\n".join([intro, markdown(header, all_rows), model_intro, markdown(agree_header, agree),
                                model_only, markdown(only_header, only)])
     sheet_body = "\n\n".join([intro, rst(header, all_rows), model_intro, rst(agree_header, agree),

@@ -67,8 +67,8 @@ def test_every_locked_row_is_in_the_tables():
 def test_unread_status_fails(tmp_path):
     folder = tmp_path / "bazvi"
     (folder / "spec").mkdir(parents=True)
-    (folder / "report.json").write_text('{"verdict": "OPEN", "checks": {"spec": {"items": '
-                                        '[{"name": "inl", "status": "pass", "text": ""}]}}}')
+    (folder / "report.json").write_text('{"verdict": "OPEN", "figures": {"spec.inl": 0.1}, "checks": {"spec": '
+                                        '{"items": [{"name": "inl", "status": "pass", "text": ""}]}}}')
     (folder / "spec" / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
                                               "|---|---|---|---|---|---|---|---|\n"
                                               "| inl | at most 1 | 0.1 | uA | tt | 0.1 | 0.1 | fine |\n")
