@@ -47,7 +47,7 @@ layout:
 layout-png: layout
 	klayout -zz -r scripts/render_layout.py
 
-.PHONY: crossings mismatch solver-check plots results
+.PHONY: crossings mismatch solver-check yield plots results
 
 # Run the block benches at the crossings and record them in doc/crossings.rst
 crossings:
@@ -60,6 +60,10 @@ mismatch:
 # Check the trim solver against the transistors at tt, ss_cold and ff_hot and record it in doc/solver.rst
 solver-check: layout
 	$(PYTHON) scripts/solver_check.py
+
+# Draw 1000 mismatch parts at tt, ss_cold and ff_hot, trim each through the model, and record the yield in doc/yield.rst
+yield: layout
+	$(PYTHON) scripts/yield.py
 
 # Plot the datasheet figures from the whole sign-off run; name that run in RUN
 plots: build/requirements.stamp

@@ -538,8 +538,12 @@ Supply current away from typical
 Mismatch
     The CI rows hold mismatch at typical with 10 to 20 fixed-seed samples. ``make mismatch`` runs
     50 samples at ss_cold and ff_hot (doc/mismatch.rst): every sample met its row, with full
-    scale at most 1.38 % and zero scale at most 0.59 uA. ``make yield`` draws 1000 parts from
-    the block benches' mismatch sigmas through the model (doc/yield.rst).
+    scale at most 1.38 % and zero scale at most 0.59 uA. ``make yield`` draws 1000 parts a
+    corner from the block benches' mismatch sigmas and trims each through the model
+    (doc/yield.rst): every part met every binding row that the model can evaluate at tt,
+    ss_cold and ff_hot, and the solver refused none. The model's parts spread the untrimmed
+    mid-scale output 1.8 times as wide as the transistors', since their blocks are drawn
+    independently; after the trim they match the transistor record.
 
 Crossings of the ranges
     ``make crossings`` runs each block's shortest bench at the crossings of supply and

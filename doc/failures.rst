@@ -144,3 +144,11 @@ Behavioural model
   and the model refused it. Fix: the lag is the phase delay, and the model delays the input
   by it, so that a lead, as capacitance at X gives, is carried as a negative delay. Both forms
   gave 1.59 and 1.65 uA of 25 kHz residue at tt against 1.55 uA on the transistors.
+- The model's mismatch parts spread the untrimmed mid-scale output 1.8 times as wide as the
+  transistors' (0.39 against 0.21 uA at tt, doc/yield.rst). Cause: ngspice draws a sample's
+  mismatch in the order in which a deck lists its devices, so a block deck's sample is not the
+  converter's sample of the same seed, and drawing the blocks' deviations independently loses
+  the correlation of about -0.8 that the converter holds between the amplifier's offset and the
+  mirror halves. Not fixed: no row holds the untrimmed spread through the model, and after the
+  trim the drawn parts match the 50-sample transistor record (full scale at ss_cold 0.95 and
+  0.28 % mean and sigma against 1.005 and 0.23 %).

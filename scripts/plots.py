@@ -32,6 +32,9 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+# Set the text sizes of every plot
+plt.rcParams.update({"axes.titlesize": 9, "axes.labelsize": 8})
 from matplotlib import ticker  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -329,10 +332,6 @@ def plot_transfer(data, style, path, footer):
     left.set(xlabel="VIN (V)", ylabel="IOUT (uA)", title="Transfer, trimmed")
     right.set(xlabel="VIN (V)", ylabel="INL (uA)", title="INL from the least-squares line")
     right.axhline(0, color="0.5", linewidth=0.6)
-    for axis in (left, right):
-        axis.title.set_size(9)
-        axis.xaxis.label.set_size(8)
-        axis.yaxis.label.set_size(8)
     left.legend(fontsize=7, loc="upper left")
     right.legend(fontsize=6.5, loc="best", title="largest |INL|", title_fontsize=6.5)
     finish(fig, path, footer)
@@ -366,9 +365,6 @@ def plot_settling(data, style, path, footer):
               title=f"Zoomed; grey: +/-{band:g} % band")
     for axis in (left, right):
         axis.set_xlim(STEP_SHOWN[0] * 1e6, STEP_SHOWN[1] * 1e6)
-        axis.title.set_size(9)
-        axis.xaxis.label.set_size(8)
-        axis.yaxis.label.set_size(8)
     left.legend(fontsize=7, loc="lower right")
     right.legend(fontsize=6.5, loc="upper right", title="settled after", title_fontsize=6.5)
     finish(fig, path, footer)
