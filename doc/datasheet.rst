@@ -515,9 +515,10 @@ Special cases
 -------------
 
 Start-up
-    The bias block has a start-up injector. IOUT reaches 1 % of its settled value within the
-    startup row's figure after VDD crosses 97 % of its final value, for supply ramps of 10 us
-    and 1 ms from 0 V. A planted fault with the injector's gate on VDD fails that row.
+    The bias block has a start-up injector. IOUT settles within 1 % of its final value at most
+    10.8 us after VDD crosses 97 % of its final value, for supply ramps of 10 us and 1 ms from
+    0 V (row startup, worst at ss_cold, in the run above). A planted fault with the injector's
+    gate on VDD fails that row.
 
 Supply current away from typical
     The quiescent row holds tt alone, with the DAC at full code (z = +15). The supply follows
@@ -557,10 +558,11 @@ Trim refused
     150 to 270 uA at the nominal codes, a final span more than 1 % from its target, a midpoint
     beyond the zero-scale range or one that does not settle. Treat a refused part as a reject.
 
-Codes left at reset
-    With GT = 13 and z = 0, untrimmed, the gain is off by the resistor's sheet spread, -15 to
-    +19 % over the corners (model table), and the mid-scale output reads as the rows
-    zero_untrimmed, zero_untrimmed_mean and zero_untrimmed_sigma give.
+Untrimmed part
+    With GT = 13 and z = 0 the gain is off by the resistor's sheet spread: -15 to +19 % over the
+    corners (model table, transistors' column). The mid-scale output reads as the rows
+    zero_untrimmed, zero_untrimmed_mean and zero_untrimmed_sigma give: 0.21 uA sigma over 20
+    mismatch samples at tt.
 
 Planted faults
     The sign-off run plants two circuit faults in a copy and must see a row fail: the start-up
