@@ -13,6 +13,8 @@ from bazvi.trim import VIN_HIGH, VIN_LOW, Reading, TrimRefused, gt_pins, solve, 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_TEMP, TRIM_VDD = 27, 3.3
 TRIM_PAIRS = 8
+# Start every control block on one thread, printing ten digits
+RUN_SETTINGS = ["set num_threads=1", "set numdgt=10"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|simulation\(s\) aborted|"
                     r"no such vector|could not find|unable to open", re.I | re.M)
@@ -49,9 +51,8 @@ class Part:
             lines.append(f".param vdd={vdd}")
         codes = {f"gt{bit}": level for bit, level in enumerate(gt_pins(gt))}
         codes |= {f"zt{bit}": level for bit, level in enumerate(zt_pins(zt))}
-        # Run every deck on one thread, printing ten digits
         start = body.index(".control") + 1
-        body = [*body[:start], "set num_threads=1", "set numdgt=10", *body[start:]]
+        body = [*body[:start], *RUN_SETTINGS, *body[start:]]
         lines += [f".include {self.netlist}", f".include {ROOT / 'benches' / 'harness.sp'}",
                   ".param " + " ".join(f"{name}={level}" for name, level in codes.items()),
                   "vdd VDD 0 {vdd}", *body, ".end", ""]
@@ -62,8 +63,7 @@ class Part:
         lines = [f"* {title}", f".include {self.header}"]
         if temp is not None:
             lines.append(f".temp {temp}")
-        lines += [f".include {self.netlist}", *circuit, ".control", "set num_threads=1", "set numdgt=10",
-                  *control, ".endc", ".end", ""]
+        lines += [f".include {self.netlist}", *circuit, ".control", *RUN_SETTINGS, *control, ".endc", ".end", ""]
         return "\n".join(lines)
 
     def simulate(self, name, text, wanted):

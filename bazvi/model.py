@@ -350,8 +350,8 @@ class Model:
 
     def noise_rms(self, band=NOISE_BAND):
         """Output noise current in amperes rms over the band."""
-        frequency = self.noise.frequency if self.noise is not None else None
         density = self.noise_density()
+        frequency = self.noise.frequency
         if band[0] < frequency[0] * (1 - 1e-9) or band[1] > frequency[-1] * (1 + 1e-9):
             raise ModelError(f"the noise densities cover {frequency[0]:g} to {frequency[-1]:g} Hz, not the band")
         inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))

@@ -78,11 +78,17 @@ def string_noise(part, code):
     circuit = [*SUPPLY, "vx XS 0 1.5", "vsense XS X 0", "vrefs REFS 0 dc 1.5 ac 1",
                f"rref REFS REF {model.R_SOURCE:g}", *pins("gt", gt_pins(code), part.vdd),
                "xdut X REF GT0 GT1 GT2 GT3 GT4 VDD VSS bazvi_gain", "hsense NA 0 vsense 1"]
-    control = ["option sparse", f"noise v(na) vrefs lin {NOISE_POINTS} {model.NOISE_BAND[0]:g} {model.NOISE_BAND[1]:g}",
-               "setplot previous", "wrdata string_noise.txt onoise_spectrum", "let points = length(onoise_spectrum)",
+    return noise_current(part, "string_noise", f"Gain string noise at GT = {code}", circuit, "na", "vrefs")
+
+
+def noise_current(part, name, title, circuit, output, source):
+    """Run .noise on one block, its current sensed as v(output), and read the spectrum back."""
+    control = ["option sparse",
+               f"noise v({output}) {source} lin {NOISE_POINTS} {model.NOISE_BAND[0]:g} {model.NOISE_BAND[1]:g}",
+               "setplot previous", f"wrdata {name}.txt onoise_spectrum", "let points = length(onoise_spectrum)",
                "print points"]
-    part.simulate("string_noise", part.block_deck(f"Gain string noise at GT = {code}", circuit, control), ["points"])
-    return spectrum(part, "string_noise.txt")
+    part.simulate(name, part.block_deck(title, circuit, control), ["points"])
+    return spectrum(part, f"{name}.txt")
 
 
 def spectrum(part, name):
@@ -118,11 +124,7 @@ def dac_noise(part, code):
     circuit = [*SUPPLY, *bias_loads("IB_AMP"), BIAS, f"vx X 0 dc {model.VREF} ac 1",
                *pins("zt", zt_pins(code), part.vdd), "xdut X ZT0 ZT1 ZT2 ZT3 ZT4 IB_DAC VDD VSS bazvi_dac",
                "hx NX 0 vx 1"]
-    control = ["option sparse", f"noise v(nx) vx lin {NOISE_POINTS} {model.NOISE_BAND[0]:g} {model.NOISE_BAND[1]:g}",
-               "setplot previous", "wrdata dac_noise.txt onoise_spectrum", "let points = length(onoise_spectrum)",
-               "print points"]
-    part.simulate("dac_noise", part.block_deck(f"DAC noise at z = {code}", circuit, control), ["points"])
-    return spectrum(part, "dac_noise.txt")
+    return noise_current(part, "dac_noise", f"DAC noise at z = {code}", circuit, "nx", "vx")
 
 
 # Amplifier loop
@@ -348,11 +350,12 @@ def main(arguments):
         gt, zt = part.trim()
         report(trim_gt=gt, trim_zt=zt)
         low, middle, high = part.levels(gt, zt, name="trimmed")
+        predicted_middle = fitted.middle(gt, zt)
         report(transistor_fs_error_pct=measure.full_scale_error(low, high, model.FULL_SCALE) * 100,
                transistor_i_mid_ua=middle * 1e6,
                model_fs_error_pct=fitted.full_scale_error(gt, zt) * 100,
-               model_i_mid_ua=fitted.middle(gt, zt) * 1e6,
-               model_zs_error_ua=abs(fitted.middle(gt, zt)) * 1e6,
+               model_i_mid_ua=predicted_middle * 1e6,
+               model_zs_error_ua=abs(predicted_middle) * 1e6,
                model_inl_ua=fitted.inl(gt, zt) * 1e6,
                model_fs_error_0c_pct=fitted.full_scale_error(gt, zt, 0) * 100,
                model_fs_error_70c_pct=fitted.full_scale_error(gt, zt, 70) * 100,
