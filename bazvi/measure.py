@@ -226,6 +226,48 @@ def start_time(time, vdd, iout, floor, crossing=0.97, band=0.01, settled_share=0
     return float(done - ready)
 
 
+def recovery_time(time, signal, edge, band, final_span, settled_share=0.8):
+    """Time from an edge until the signal stays within an absolute band of its settled value.
+
+    The settled value is the mean over the last final_span of the record. A signal that leaves the band in
+    the last (1 - settled_share) of the window raises NotStarted, whose bound is the window after the edge.
+    """
+    time, signal = _arrays(time, signal)
+    _times(time)
+    if not band > 0 or not final_span > 0:
+        raise MeasureError("the band and the settled span must be positive")
+    if not time[0] <= edge < time[-1] - final_span:
+        raise MeasureError(f"edge at {edge} s leaves no settled span in the window {time[0]} to {time[-1]} s")
+    bound = float(time[-1] - edge)
+    tail = time >= time[-1] - final_span
+    if np.count_nonzero(tail) < 2:
+        raise MeasureError("fewer than two samples in the settled span")
+    # Average the settled span by the trapezoid rule, since the record's steps are uneven
+    settled = float(np.trapezoid(signal[tail], time[tail]) / (time[tail][-1] - time[tail][0]))
+    outside = np.nonzero((np.abs(signal - settled) > band) & (time >= edge))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= time.size:
+        raise NotStarted("the signal is outside the band at the end of the window", bound)
+    # Interpolate the last exit from the band
+    before, inside = abs(signal[last] - settled), abs(signal[last + 1] - settled)
+    share = (before - band) / (before - inside) if before != inside else 1.0
+    done = time[last] + share * (time[last + 1] - time[last]) - edge
+    if done > settled_share * bound:
+        raise NotStarted("the signal settled too near the end of the window to call it settled", bound)
+    return max(0.0, float(done))
+
+
+def peak_deviation(time, signal, period, points=4096):
+    """Largest |signal - mean| over the whole periods after the first, on a uniform grid."""
+    time, signal = _arrays(time, signal)
+    _times(time)
+    grid, _ = _whole_periods(time, period, points)
+    uniform = np.interp(grid, time, signal)
+    return float(np.max(np.abs(uniform - uniform.mean())))
+
+
 def read_columns(path, names):
     """Columns of an ngspice wrdata file, in the order the vectors were written (time repeats before each)."""
     try:

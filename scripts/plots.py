@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots
 
-Writes five PNGs into doc/ from the run folders of one sign-off run, either the folder that
+Writes seven PNGs into doc/ from the run folders of one sign-off run, either the folder that
 `signoff run signoff/bazvi.toml` leaves (build/signoff/bazvi) or one that
 `signoff sim signoff/bazvi.toml ... --out DIR` leaves. Both hold spec/<bench>/<case>/.
 
@@ -12,12 +12,15 @@ Writes five PNGs into doc/ from the run folders of one sign-off run, either the 
 | doc/settling.png | settle | settle_gt0.txt | the 1.0 to 1.1 V step at GT = 0, the slowest at most corners |
 | doc/loop.png | stability | loop_gt*_vin*.txt, run.log | loop gain and phase of each corner's lowest-margin case |
 | doc/noise.png | noise | noise_spectrum.txt, run.log | output noise current density |
+| doc/wake.png | wake | wake_1v0.txt, wake_2v0.txt, post.log | IOUT after PD falls: held power-down, 0.5 us pulse |
+| doc/channel.png | channel | channel.txt, post.log | IOUT after SEL0 rises (VIN0 to VIN1) and falls (back to VIN0) |
 
 Every case folder of a corner is plotted; mismatch samples are left out. A missing bench,
 case or file, or data that disagrees with the figure its bench printed, stops the script
-with exit 1 before any PNG is written.
+with exit 1 before any PNG is written. --only names the PNGs to write, for a run folder that
+holds some of the benches alone, as `signoff sim signoff/bazvi.toml wake channel` leaves.
 
-    python3 scripts/plots.py [RUN_FOLDER] --run "signoff run signoff/bazvi.toml at COMMIT"
+    python3 scripts/plots.py [RUN_FOLDER] --run "signoff run signoff/bazvi.toml at COMMIT" [--only wake,channel]
 """
 
 import argparse
@@ -59,6 +62,19 @@ STEP_EDGE = 20e-6
 STEP_WINDOW = (-1e-6, 20e-6)
 STEP_SHOWN = (-0.5e-6, 5e-6)
 STEP_TOLERANCE = 0.005
+
+# Cut the wake-up windows as benches/wake.py does: PD fall and window end
+WAKE_LEVELS = ("1v0", "2v0")
+WAKE_SEQUENCES = {"held": (15e-6, 85e-6), "pulse": (85.55e-6, 160e-6)}
+WAKE_SPAN = 5e-6
+WAKE_SHOWN = (-2e-6, 40e-6)
+
+# Cut the channel changes as benches/channel.py does: SEL0 edge and window end
+CHANNEL_EDGES = {"up": (5e-6, 35e-6), "down": (35e-6, 65e-6)}
+CHANNEL_SPAN = 2e-6
+CHANNEL_SHOWN = (-1e-6, 8e-6)
+RECOVERY_BAND = 1e-6
+RECOVERY_LEAD = 1e-6
 
 LOAD_OHM = 5e3
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -277,6 +293,57 @@ def noise_data(spec):
     return data
 
 
+def recovery(time, iout, edge, stop, span):
+    """Recovery after a pin edge as the mode benches take it, the window's length when not settled.
+
+    Returns (time from the edge, IOUT) over the window, and the recovery time, all in s and A.
+    """
+    window = (time >= edge - RECOVERY_LEAD) & (time <= stop)
+    try:
+        settled = measure.recovery_time(time[window], iout[window], edge, RECOVERY_BAND, span)
+    except measure.NotStarted as late:
+        settled = late.bound
+    return time[window] - edge, iout[window], settled
+
+
+def wake_data(spec):
+    """Per case: per sequence, (level, time from the PD fall in us, IOUT in uA, wake-up in us), and the worst."""
+    data = []
+    for case in cases(spec, "wake"):
+        with reading(case):
+            log = case.file("post.log")
+            traces = {sequence: [] for sequence in WAKE_SEQUENCES}
+            for level in WAKE_LEVELS:
+                columns = measure.read_columns(case.file(f"wake_{level}.txt"), ["iout"])
+                for sequence, (edge, stop) in WAKE_SEQUENCES.items():
+                    time, iout, woken = recovery(columns["time"], columns["iout"], edge, stop, WAKE_SPAN)
+                    agree(log, f"wake_{sequence}_{level}_us", woken * 1e6)
+                    traces[sequence].append((level, time * 1e6, iout * 1e6, woken * 1e6))
+            worst = {sequence: max(trace[3] for trace in found) for sequence, found in traces.items()}
+            for sequence, value in worst.items():
+                agree(log, f"wake_{sequence}_us", value)
+            data.append((case, traces, worst))
+    return data
+
+
+def channel_data(spec):
+    """Per case: per SEL0 edge, (time from the edge in us, IOUT in uA, switch time in us), and the worst."""
+    data = []
+    for case in cases(spec, "channel"):
+        with reading(case):
+            log = case.file("post.log")
+            columns = measure.read_columns(case.file("channel.txt"), ["iout"])
+            traces = {}
+            for name, (edge, stop) in CHANNEL_EDGES.items():
+                time, iout, switched = recovery(columns["time"], columns["iout"], edge, stop, CHANNEL_SPAN)
+                agree(log, f"switch_{name}_us", switched * 1e6)
+                traces[name] = (time * 1e6, iout * 1e6, switched * 1e6)
+            worst = max(trace[2] for trace in traces.values())
+            agree(log, "switch_us", worst)
+            data.append((case, traces, worst))
+    return data
+
+
 # Drawing
 
 def styles(*sets):
@@ -302,17 +369,24 @@ def figure(rows=1, columns=1, **options):
     return fig, axes
 
 
-def footer_size(footer, largest=6.5, least=5.0):
-    """The font size that keeps the footer on one line; refuses text too long to read."""
+def footer_size(footer, largest=6.5, least=5.0, step=0.1):
+    """The font size that keeps the footer on one line; refuses text too long to read.
+
+    Shrinks the size by steps and measures again, since the renderer widens text in whole pixels.
+    """
     fig = plt.figure(figsize=SIZE, dpi=DPI)
     text = fig.text(0.01, 0.012, footer, fontsize=largest)
-    width = text.get_window_extent(fig.canvas.get_renderer()).width
+    renderer = fig.canvas.get_renderer()
     room = 0.98 * fig.bbox.width
+    size = largest
+    for _ in range(round((largest - least) / step) + 1):
+        text.set_fontsize(size)
+        if text.get_window_extent(renderer).width <= room:
+            plt.close(fig)
+            return size
+        size = round(size - step, 6)
     plt.close(fig)
-    size = min(largest, largest * room / width)
-    if size < least:
-        raise PlotError(f"the footer is too long for one line: {footer!r}")
-    return size
+    raise PlotError(f"the footer is too long for one line: {footer!r}")
 
 
 def finish(fig, path, footer):
@@ -406,6 +480,73 @@ def plot_noise(data, style, path, footer):
     finish(fig, path, footer)
 
 
+def shown_until(shown, times):
+    """The right end of a time axis in us: the shown span, or past the slowest mark."""
+    return max(shown[1] * 1e6, 1.2 * max(times))
+
+
+def plot_wake(data, style, path, footer):
+    fig, axes = figure(1, 2, sharey=True)
+    titles = {"held": "Power-down held since power-up", "pulse": "0.5 us PD pulse while running"}
+    for axis, sequence in zip(axes, WAKE_SEQUENCES):
+        # Draw both input levels of a corner alike; each settles on its own side of zero
+        for case, traces, worst in data:
+            for order, (level, time, iout, woken) in enumerate(traces[sequence]):
+                label = f"{case.label}: {worst[sequence]:.2f} us" if order == 0 else None
+                axis.plot(time, iout, **style[case.label], linewidth=1.0, label=label)
+                axis.plot([woken], [np.interp(woken, time, iout)], "o", color=style[case.label]["color"],
+                          markersize=3.5)
+        axis.axhline(0, color="0.5", linewidth=0.6)
+        axis.set_xlim(WAKE_SHOWN[0] * 1e6,
+                      shown_until(WAKE_SHOWN, [worst[sequence] for _, _, worst in data]))
+        axis.set_xlabel("Time after PD falls (us)", fontsize=8)
+        axis.set_title(titles[sequence], fontsize=9)
+        axis.legend(fontsize=6, loc="lower right", ncol=2, columnspacing=1.0, handlelength=1.5,
+                    title="within 1 uA after", title_fontsize=6)
+    axes[0].set_ylabel("IOUT (uA), VIN0 at 1.0 and 2.0 V", fontsize=8)
+    finish(fig, path, footer)
+
+
+def plot_channel(data, style, path, footer):
+    fig, axes = figure(1, 2, sharey=True)
+    titles = {"up": "SEL 0 to 1: VIN0 1.0 V to VIN1 2.0 V", "down": "SEL 1 to 0: VIN1 2.0 V to VIN0 1.0 V"}
+    places = {"up": "lower right", "down": "upper right"}
+    for axis, name in zip(axes, CHANNEL_EDGES):
+        for case, traces, worst in data:
+            time, iout, switched = traces[name]
+            axis.plot(time, iout, **style[case.label], linewidth=1.0, label=f"{case.label}: {switched:.2f} us")
+            axis.plot([switched], [np.interp(switched, time, iout)], "o", color=style[case.label]["color"],
+                      markersize=3.5)
+        axis.set_xlim(CHANNEL_SHOWN[0] * 1e6,
+                      shown_until(CHANNEL_SHOWN, [traces[name][2] for _, traces, _ in data]))
+        axis.set_xlabel("Time after the SEL0 edge (us)", fontsize=8)
+        axis.set_title(titles[name], fontsize=9)
+        axis.legend(fontsize=6.5, loc=places[name], title="within 1 uA after", title_fontsize=6.5)
+    axes[0].set_ylabel("IOUT (uA)", fontsize=8)
+    finish(fig, path, footer)
+
+
+# Name each PNG's bench, reader and drawer, in the order they are written
+PLOTS = {
+    "transfer": ("inl", transfer_data, plot_transfer),
+    "tracking": ("transfer", tracking_data, plot_tracking),
+    "settling": ("settle", settling_data, plot_settling),
+    "loop": ("stability", loop_data, plot_loop),
+    "noise": ("noise", noise_data, plot_noise),
+    "wake": ("wake", wake_data, plot_wake),
+    "channel": ("channel", channel_data, plot_channel),
+}
+
+
+def chosen(text):
+    """The PNG names that --only lists, comma-separated."""
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    unknown = [name for name in names if name not in PLOTS]
+    if not names or unknown:
+        raise argparse.ArgumentTypeError(f"name PNGs among {', '.join(PLOTS)}; got {text!r}")
+    return names
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description="Write the datasheet plots from a sign-off run's folders.")
     parser.add_argument("folder", nargs="?", default=ROOT / "build/signoff/bazvi", type=Path,
@@ -413,29 +554,28 @@ def main(arguments):
     parser.add_argument("--run", required=True,
                         help='the run the folder holds, for the footer: "signoff run signoff/bazvi.toml at COMMIT"')
     parser.add_argument("--into", default=ROOT / "doc", type=Path, help="folder for the PNGs (default doc)")
+    parser.add_argument("--only", type=chosen, default=list(PLOTS),
+                        help=f"PNGs to write, comma-separated, among {','.join(PLOTS)} (default all)")
     options = parser.parse_args(arguments)
 
     # Read every bench and size every footer before drawing, so that a failure leaves no mixed set
-    benches = {"transfer": "inl", "tracking": "transfer", "settling": "settle", "loop": "stability", "noise": "noise"}
-    footers = {name: f"From {options.run}; {bench} bench" for name, bench in benches.items()}
+    names = [name for name in PLOTS if name in options.only]
+    footers = {name: f"From {options.run}; {PLOTS[name][0]} bench" for name in names}
     try:
         for footer in footers.values():
             footer_size(footer)
         spec = spec_folder(options.folder)
-        data = {"transfer": transfer_data(spec), "tracking": tracking_data(spec), "settling": settling_data(spec),
-                "loop": loop_data(spec), "noise": noise_data(spec)}
+        data = {name: PLOTS[name][1](spec) for name in names}
     except (PlotError, measure.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
     # Draw each PNG
     style = styles(*data.values())
-    drawers = {"transfer": plot_transfer, "tracking": plot_tracking, "settling": plot_settling,
-               "loop": plot_loop, "noise": plot_noise}
     options.into.mkdir(parents=True, exist_ok=True)
-    for name, draw in drawers.items():
+    for name in names:
         path = options.into / f"{name}.png"
-        draw(data[name], style, path, footers[name])
+        PLOTS[name][2](data[name], style, path, footers[name])
         print(f"wrote {path}")
     return 0
 

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from bazvi.measure import (MeasureError, NotStarted, full_scale_error, harmonic_distortion, inl, largest_change,
-                           read_columns, settling_time, start_time, tracking_error, tracking_residue, worst)
+                           peak_deviation, read_columns, recovery_time, settling_time, start_time, tracking_error,
+                           tracking_residue, worst)
 
 # Worst picks
 
@@ -345,3 +346,54 @@ def test_read_columns(tmp_path):
         read_columns(path, ["a"])
     with pytest.raises(MeasureError):
         read_columns(tmp_path / "missing.txt", ["a", "b"])
+
+
+# Recovery after a mode change
+
+
+def exponential_recovery(start, final, tau, edge=10e-6, end=80e-6, step=10e-9):
+    time = np.arange(0, end + step / 2, step)
+    signal = np.where(time < edge, start, final + (start - final) * np.exp(-(time - edge) / tau))
+    return time, signal
+
+
+def test_recovery_time_of_an_exponential():
+    # From -200 uA to -100 uA with tau = 2 us, the 1 uA band is entered at 2 us x ln(100) = 9.21 us.
+    time, signal = exponential_recovery(-200e-6, -100e-6, 2e-6)
+    assert recovery_time(time, signal, 10e-6, 1e-6, 5e-6) == pytest.approx(2e-6 * math.log(100), rel=2e-3)
+    # The same from below, and with twice the time constant
+    time, signal = exponential_recovery(0.0, 100e-6, 4e-6)
+    assert recovery_time(time, signal, 10e-6, 1e-6, 5e-6) == pytest.approx(4e-6 * math.log(100), rel=2e-3)
+
+
+def test_recovery_time_takes_the_last_exit():
+    # A 3 uA blip at 30 us, after the first settling, sets the figure.
+    time, signal = exponential_recovery(-200e-6, -100e-6, 1e-6)
+    signal = signal + np.where((time > 30e-6) & (time < 31e-6), 3e-6, 0.0)
+    assert recovery_time(time, signal, 10e-6, 1e-6, 5e-6) == pytest.approx(21e-6, abs=2e-8)
+
+
+def test_recovery_time_bounds_a_late_or_dead_signal():
+    # Still moving at the end: a lower bound of the window after the edge
+    time, signal = exponential_recovery(0.0, 100e-6, 40e-6)
+    with pytest.raises(NotStarted) as late:
+        recovery_time(time, signal, 10e-6, 1e-6, 5e-6)
+    assert late.value.bound == pytest.approx(70e-6)
+    with pytest.raises(MeasureError):
+        recovery_time(time, signal, 78e-6, 1e-6, 5e-6)
+    with pytest.raises(MeasureError):
+        recovery_time(time, np.full_like(time, math.nan), 10e-6, 1e-6, 5e-6)
+
+
+def test_peak_deviation_of_a_sine():
+    # 0.3 uA at 25 kHz on a 2 uA offset, three periods: the first is dropped and the peak is 0.3 uA.
+    time = np.arange(0, 120e-6 + 5e-9, 10e-9)
+    signal = 2e-6 + 0.3e-6 * np.sin(2 * np.pi * 25e3 * time)
+    assert peak_deviation(time, signal, 40e-6) == pytest.approx(0.3e-6, rel=1e-3)
+    # A 1 uA spike in the first period is not counted, one in the second is
+    early = signal + np.where((time > 10e-6) & (time < 11e-6), 1e-6, 0.0)
+    assert peak_deviation(time, early, 40e-6) == pytest.approx(0.3e-6, rel=1e-2)
+    later = signal + np.where((time > 50e-6) & (time < 51e-6), 1e-6, 0.0)
+    assert peak_deviation(time, later, 40e-6) > 1e-6
+    with pytest.raises(MeasureError):
+        peak_deviation(time[:3000], signal[:3000], 40e-6)
