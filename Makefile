@@ -27,7 +27,7 @@ signoff: layout
 # Run every block bench at the typical corner
 # Use the schematics, since the mirror headroom bench probes devices by name.
 blocks:
-	for bench in blk_mirror_margin blk_amp blk_amp_loop blk_bias blk_bias_startup blk_dac blk_gain blk_gain_noise; do \
+	for bench in blk_mirror_margin blk_amp blk_amp_loop blk_amp_headroom blk_amp_pd blk_bias blk_bias_startup blk_bias_pd blk_dac blk_gain blk_gain_noise blk_mux; do \
 		signoff sim $(CONFIG) $$bench --corner tt --schematic --out $(OUT)/blocks/$$bench || exit 1; \
 	done
 

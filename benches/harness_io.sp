@@ -1,9 +1,12 @@
 * Converter bench surroundings
-* A deck that includes this defines vin_drive (its input source), the supply VDD and the
-* code parameters gt0..gt4 and zt0..zt4 (1 for a pin at VDD), and instantiates the converter.
+* A deck that includes this defines vin_drive, vin1_drive and vin2_drive (its input sources),
+* the supply VDD, the pins SEL0, SEL1 and PD, and the code parameters gt0..gt4 and zt0..zt4
+* (1 for a pin at VDD), and instantiates the converter. harness_pins.sp holds the usual pins.
 
-* Input through the sensor's 10 kohm
-rin vin_drive VIN 10k
+* Inputs through the sensors' 10 kohm
+rin vin_drive VIN0 10k
+rin1 vin1_drive VIN1 10k
+rin2 vin2_drive VIN2 10k
 
 * Reference through 100 ohm
 vref_drive vref_drive 0 1.5

@@ -31,7 +31,7 @@ SERVO_MISS = 1e-3
 UNITS_PER_HALF = 21
 
 SUPPLY = ["vdd VDD 0 {vdd}", "vss VSS 0 0"]
-BIAS = "xbias VDD VSS IB_AMP IB_DAC VCP VCN bazvi_bias"
+BIAS = "xbias VDD VSS VSS IB_AMP IB_DAC VCP VCN bazvi_bias"
 
 
 def bias_loads(*outputs):
@@ -132,7 +132,7 @@ def dac_noise(part, code):
 def amplifier_circuit(part, gt):
     """Bias, amplifier and mirror closed through the gain string, into the ADC input; VIN through 10 kohm."""
     return ["vdda VDD 0 {vdd}", "vddm VDDM 0 {vdd}", "vssm VSSM 0 0", "vss VSS 0 0", *bias_loads("IB_DAC"), BIAS,
-            "xamp VDD VSS INP X GP GN X IB_AMP bazvi_amp",
+            "xamp VDD VSS VSS INP X GP GN X IB_AMP bazvi_amp",
             "xmir VDDM VSSM GP GN X IOUT VCP VCN bazvi_mirror",
             *pins("gt", gt_pins(gt), part.vdd), "xgain X REF GT0 GT1 GT2 GT3 GT4 VDD VSS bazvi_gain",
             "vrefs REFS 0 1.5", f"rref REFS REF {model.R_SOURCE:g}",

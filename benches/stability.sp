@@ -5,6 +5,7 @@
 * loop_gt<code>_vin<level>.txt holds each case's loop gain magnitude and phase, for the datasheet plot.
 
 .include harness_io.sp
+.include harness_pins.sp
 
 .param gtall=0 vin_level=1.5 vac=1 iac=0
 .param gt0={gtall} gt1={gtall} gt2={gtall} gt3={gtall} gt4={gtall} zt0=0 zt1=0 zt2=0 zt3=0 zt4=0
@@ -12,8 +13,9 @@ vdd VDD 0 {vdd}
 vin_drive vin_drive 0 dc {vin_level}
 
 * Converter with the probe
-xbias VDD VSS ib_amp ib_dac vcp vcn bazvi_bias
-xamp VDD VSS VIN X gp gn X ib_amp bazvi_amp
+xmux VDD VSS VIN0 VIN1 VIN2 VREF SEL0 SEL1 inp bazvi_mux
+xbias VDD VSS PD ib_amp ib_dac vcp vcn bazvi_bias
+xamp VDD VSS PD inp X gp gn X ib_amp bazvi_amp
 xmirror VDD VSS gp gn xpp IOUT vcp vcn bazvi_mirror
 vstb X xpp dc 0 ac {vac}
 istb 0 X dc 0 ac {iac}
@@ -27,6 +29,7 @@ cw_vcn vcn VSS 10f
 cw_ib_amp ib_amp VSS 10f
 cw_ib_dac ib_dac VSS 10f
 cw_iout IOUT VSS 10f
+cw_inp inp VSS 5f
 
 .control
 set num_threads=1

@@ -16,6 +16,9 @@ Benches
   without a figure, which a sign-off run counts as no catch. Cause: the measurement refused a
   record in which IOUT never settled. Fix: such a record reports its own length after the
   supply crossing, a lower bound that fails the row.
+- The power-down bench's supply current alternated in sign from step to step long after PD
+  rose. Cause: trapezoidal ringing on the nA currents of the clamped nodes, not the circuit. Fix: gear integration in the
+  power-down bench.
 
 Gain-trim string
 ----------------
@@ -46,6 +49,20 @@ Amplifier
   over 3.5 times higher than at idle. A 0.3 pF Miller capacitor from X gave 45 degrees and wider
   floating devices 52. Fix: 10 pF of MIM from GP to GN, which moves only at full scale; no
   Miller capacitors at X. The margin then needs C_X at or below about 0.6 pF.
+- The PMOS output-side cascode XMPCB read -0.027 V of VSD above VDSAT at ff_hot. Cause: the
+  w=1 l=20 diode that set vbpc held VDD - vbpc at its own VSG, which tracked neither the fold
+  sources' VDSAT nor the cascodes' threshold over the corners. Each attempt was judged on
+  blk_amp_headroom at the five corners:
+
+  1. A wider diode of the cascode's length alone: the fold sources' VSD moved with the
+     diode's own square root, 0.53 to 0.83 V over 0.7 to 1.5 times IB, and starved the
+     cascodes at the high end. Dropped.
+  2. A triode copy of a fold source (w=2.2 l=8, gate on IB) under a w=0.53 l=4 diode, so
+     vbpc sits one fold-source VDSAT plus one cascode VSG below VDD and both move with the
+     fold units: 0.12 V (ff_rhigh) to 0.18 V (ss_rlow, ff_hot) at the worst device. Kept.
+- In power-down the vbfp sinks drew 9.5 nA through the vbfp clamp 150 to 200 us after PD
+  rose. Cause: n1 and its 10 pF of unit gates drained slowly through their diodes. Fix: PD
+  clamps n1 to VSS as well.
 
 Output mirror and its cascode bias
 ----------------------------------
@@ -117,6 +134,38 @@ Bias
   and the beta-multiplier loop multiplied it. Fix: self-biased cascodes on both mirrors, 0.06 %.
 - The ss_cold start-up read 990 us. Cause: trapezoidal ringing on the bias current after the
   ramp, not the circuit. Fix: gear integration in the bias benches.
+- The supply current at full DAC code read 65.2 uA at ff_hot and 66.2 uA at ss with low
+  resistors, 70 C and 3.0 V, against the 60 uA that the quiescent limit sets at typical.
+  Cause: IB_AMP was a copy of the constant-gm core, which goes as 1/(mu R^2) and spread 1.95
+  times over the corners, and the amplifier and the push-pull idle scale with it (about
+  21 uA of supply per uA of IB_AMP). Each attempt was judged on blk_bias at the five corners
+  and the crossings, the kept one on the iq, stability and settle benches too:
+
+  1. IB_AMP as a 7.5 times copy of the IB_DAC sum diode, with no new branch: 1.51 to
+     2.45 uA (1.90 at tt), 0.79 to 1.29 times its tt value, worst at ss_rlow. The ratio rests
+     on the narrow-width behaviour of the w = 1 diode. Dropped.
+  2. The CTAT share alone: 1.12 to 1.85 uA (1.44 at tt), 0.77 to 1.28 times, worst at
+     ss_rlow and 0 C. Dropped.
+  3. One fifth PTAT and four fifths CTAT into a 0.75 uA sum diode, doubled into the sink,
+     with a w = 5 l = 2 cascode: 1.22 to 1.92 uA, but IB_AMP moved 3.4 % over 3.0 to 3.6 V
+     at ss_cold. Cause: impact ionisation in the short cascode put 16 and 41 nA more into the
+     sum diode at 3.0 and 3.6 V. Dropped.
+  4. As 3 with a w = 20 l = 8 cascode: 1.221 to 1.885 uA, 0.11 % over the supply, and at
+     most 56.6 uA of supply current at full code, at ss with low resistors, 70 C and 3.0 V.
+     Kept.
+  5. More PTAT (w = 2.3, CTAT w = 5.8): 1.24 to 1.89 uA, no better than 4. Dropped.
+
+  Across the corners the supply current is 21.4 uA per uA of IB_AMP, so ss with low
+  resistors stays the worst case for any mix of the two shares. The CTAT share waits for
+  the CTAT cell, whose 0.8 pF at cg charges from about 0.25 uA, so the converter's start-up
+  at ss_cold grew from 10.8 to 15.6 us.
+- A power-down that ended with the start-up's sense node sd still high would leave the core
+  off until the native pull-down discharged sd, about 31 us at ss_cold, and the CTAT cell
+  kept running through the 1 Mohm string for 100 us and more on the charge at cg. Fix: PD
+  pulls sd and cg to VSS, and a series device opens the injection path while PD is high.
+  On blk_bias_pd at ss_cold, with each pull-down removed by hand, the bias woke 41.9 us after
+  a 0.5 us pulse without the sd pull-down, drew 531 nA in power-down without the cg
+  pull-down and 7.9 uA with the injector ungated.
 
 DAC
 ---

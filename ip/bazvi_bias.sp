@@ -1,6 +1,27 @@
-* bazvi_bias: beta-multiplier bias with CTAT trim share
+* bazvi_bias: beta-multiplier bias with CTAT trim share and power-down
 
-.subckt bazvi_bias VDD VSS IB_AMP IB_DAC VCP VCN
+.subckt bazvi_bias VDD VSS PD IB_AMP IB_DAC VCP VCN
+* PD at VDD powers the block down: the core, start-up and CTAT cell stop and
+* every output rests at the rail that turns its load off. PD at VSS runs it.
+
+* Power-down control
+* Invert PD for the PMOS pull-ups; w=1 l=1 drives a few small gates, leaks little
+XMPI pdb PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNI pdb PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Hold the core off: pa to VDD, nd to VSS; pb and nc follow through RP and RN
+XMPPA pa pdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNPD nd PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Clear sd, so that the start-up fires as soon as PD falls
+XMNSD sd PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Discharge cg, whose 0.8 pF would keep the CTAT cell running
+XMNCG cg PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Lift cd, so that its copies carry no leakage-level current
+XMPCD cd pdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Park the outputs: IB_AMP, IB_DAC and VCP at VDD, VCN at VSS
+XMPOA IB_AMP pdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPOD IB_DAC pdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPOP VCP pdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNON VCN PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Beta-multiplier core, 1 uA per branch
 * Cascode both mirrors: the bare L = 20 mirror still moved the core 2.5 %
@@ -42,12 +63,32 @@ XRB4 rb3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=90
 XMPD sd pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMND sd VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Inject into nc while sd is low; VSG is near 0 V once sd is high
-XMPS nc sd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS nc sd si VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Open the injection path while PD is high, since sd is then held low
+* w=2 l=1: drops little in series with the w=1 l=4 injector
+XMPSG si PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* IB_AMP sink, 1.5 uA: MN1 and MNC1 at 1.5 times their width
+* IB_AMP sum, 0.75 uA: a PTAT share plus a CTAT share, as for IB_DAC
+* A copy of the core alone goes as 1/(mu R^2) and spread 1.95 times over the
+* corners. The CTAT share is VGS/R and carries most of the sum; the PTAT share
+* offsets its fall with temperature, so the sum goes nearly as 1/R: 1.22 to
+* 1.89 uA of IB_AMP over the corners. Half of IB_AMP keeps the branch's own cost low.
+* PTAT share w=1.5 l=20: 0.15 uA, a fifth; more raises IB_AMP hot, less raises it at ss
+XMPAP xap pa VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* CTAT share w=6.7 l=20: 0.6 uA from the cd diode
+XMPAT xap cd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6.7 l=20 ad=1.943 as=1.943 pd=13.98 ps=13.98
+* one cascode at pb for both shares, w=20 l=8
+* At l=2 its impact-ionisation current moved IB_AMP 3.4 % over 3.0 to 3.6 V at ss.
+XMPAPC asum pb xap VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* sum diode w=7.5 l=20: the core's density at 0.75 uA
+XMNAS asum asum VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+
+* IB_AMP sink, 1.5 uA: two copies of the sum diode
 * The amplifier scales every current from IB_AMP, the push-pull idle too; 1.5 uA
 * sets a 0.75 uA idle, which shortens the loop's delay through crossover at 25 kHz.
-XMNA ka nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNA1 ka asum VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMNA2 ka asum VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* cascode w=15 l=4: MNC1's density at 1.5 uA
 XMNAC IB_AMP nc ka VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * CTAT cell: VGS(MNG) across RC, about 0.9 uA
@@ -146,4 +187,8 @@ CW21 kr VSS 2f
 CW22 rdp VSS 5f
 CW23 xrp VSS 1f
 CW24 xrc VSS 1f
+CW25 pdb VSS 5f
+CW26 si VSS 1f
+CW27 xap VSS 2f
+CW28 asum VSS 3f
 .ends bazvi_bias

@@ -58,6 +58,11 @@ BENCHES = {
     "blk_amp": ("bazvi_amp", "idle current and offset, shorter than blk_amp_loop", False),
     "blk_dac": ("bazvi_dac", "every zero-scale code at three voltages of X", False),
     "blk_gain": ("bazvi_gain", "R(GT) at every code and the switch Ron, shorter than blk_gain_noise", False),
+    "blk_mux": ("bazvi_mux", "every select code at two input levels, with the closed switch's Ron", False),
+    "blk_bias_pd": ("bazvi_bias", "the power-down current and outputs, and the wake-up after a held and a short power-down",
+                    False),
+    "blk_amp_headroom": ("bazvi_amp", "prints the headroom of every signal-path device in the whole converter", True),
+    "blk_amp_pd": ("bazvi_amp", "the power-down clamps and current, and the wake from a stand-in bias", False),
 }
 
 # Block benches left out
@@ -129,6 +134,12 @@ CRITERIA = [
               reason="the bias must settle within the 50 us that the specification gives the whole converter"),
     Criterion("blk_bias_startup", ("i_amp_10us_ua", "i_amp_1ms_ua"), low=0.7 * IB_AMP_UA, high=1.5 * IB_AMP_UA, unit="uA",
               reason="after either ramp IB_AMP must reach the window of blk_bias, not a second operating point"),
+    Criterion("blk_bias_pd", ("pd_idd_na",), high=10, unit="nA",
+              reason="the bias must draw no more than leakage in power-down; 10 nA is a hundredth of the converter's "
+                     "1 uA power-down limit"),
+    Criterion("blk_bias_pd", ("wake_held_us", "wake_pulse_us"), high=25, unit="us",
+              reason="IB_AMP must be back within half of the 50 us wake-up, which leaves the rest for the amplifier's "
+                     "gates to slew and the loop to settle"),
     Criterion("blk_amp", ("i_idle_p", "i_idle_n"), low=0.7 * IDLE_UA, high=2 * IDLE_UA, unit="uA",
               reason=f"the idle loop's unity-gain frequency follows the push-pull gm, which in weak inversion follows "
                      f"the idle current ({IDLE_UA:g} uA a unit by design), so below 0.7 times it settling loses about "
@@ -151,6 +162,28 @@ CRITERIA = [
                      "1.05 %) must fit the 2 % limit"),
     Criterion("blk_gain", ("monotonic",), low=1, high=1,
               reason="the gain trim searches the codes, so R(GT) must rise with every step"),
+    Criterion("blk_mux", ("follow_mv",), high=1, unit="mV",
+              reason="INP must follow its own input; 1 mV is 0.2 uA at IOUT, and a wrong code misses by 100 mV"),
+    Criterion("blk_mux", ("ron_max_kohm",), high=2, unit="kohm",
+              reason="the closed switch adds to the sensor's 10 kohm, and at 2 kohm the input pole with the "
+                     "amplifier's gate stays above 100 MHz, far beyond the loop"),
+    Criterion("blk_mux", ("mux_idd_na",), high=10, unit="nA",
+              reason="the decoder is static, so its supply current is leakage; 10 nA is a hundredth of the "
+                     "power-down limit"),
+    Criterion("blk_amp_headroom", ("*_margin",), low=0.1, unit="V",
+              reason="every amplifier device in the signal path must keep VDSAT + 0.1 V at both ends of the input "
+                     "range and both ends of the gain trim, the headroom that the architecture gives the amplifier"),
+    Criterion("blk_amp_headroom", ("iout_bad_cases",), low=0, high=0,
+              reason="an operating point that did not converge would print margins of a dead circuit, so every "
+                     "case must give the expected IOUT with X at VIN"),
+    Criterion("blk_amp_pd", ("i_amp_pd_na_*", "i_mir_pd_na_*"), high=10, unit="nA",
+              reason="the amplifier and the push-pull pair must draw no more than leakage in power-down; 10 nA is a "
+                     "hundredth of the converter's 1 uA power-down limit"),
+    Criterion("blk_amp_pd", ("wake_us_*",), high=25, unit="us",
+              reason="the amplifier must close its loop within half of the 50 us wake-up, which leaves the other "
+                     "half to the bias"),
+    Criterion("blk_amp_pd", ("dvx_run_mv_*",), low=-1, high=1, unit="mV",
+              reason="the loop must hold X at VIN between the wake and the second power-down, as blk_amp's offset"),
     Criterion("blk_gain", ("ron_per_r_u",), high=0.05,
               reason="a closed switch must stay below R_U/20, so that its change with the supply stays out of the "
                      "gain budget"),

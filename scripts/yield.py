@@ -88,6 +88,15 @@ NOT_EVALUATED = {
     "zero_untrimmed_mean": "as zero_untrimmed",
     "zero_untrimmed_sigma": "as zero_untrimmed",
     "mirror_area": "a size of the layout, not a figure of a part",
+    "quiescent_corners": "as quiescent",
+    "wake_up": "the model has no power-down or wake-up",
+    "wake_up_mismatch": "as wake_up",
+    "powerdown_current": "as quiescent, and the model has no power-down",
+    "powerdown_output": "the model has no power-down",
+    "channel_switch": "the model has no multiplexer and no step response of the loop",
+    "channel_crosstalk": "the model has no multiplexer",
+    "channel_select": "the model has no multiplexer",
+    "amp_headroom": "the model holds no device operating points",
 }
 
 

@@ -42,7 +42,7 @@ def test_stability_deck_rebuilds_the_top_level():
     # The stability deck copies ip/bazvi.sp with Tian's probe between the mirror's X pin and X.
     top = body_lines(re.search(r"(?s)\.subckt bazvi .*?\n(.*)\.ends", (ROOT / "ip" / "bazvi.sp").read_text())[1])
     deck = body_lines((ROOT / "benches" / "stability.sp").read_text())
-    start = next(index for index, line in enumerate(deck) if line.startswith("xbias "))
+    start = next(index for index, line in enumerate(deck) if line.startswith("xmux "))
     rebuilt = [line.replace(" xpp ", " X ") for line in deck[start:] if not line.startswith(("vstb ", "istb "))]
     rebuilt = rebuilt[:len(top)]
     assert rebuilt == top

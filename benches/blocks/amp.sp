@@ -21,8 +21,8 @@ vout IOUT 0 1.65
 vin VIN 0 1.5
 rin VIN INP 10k
 
-* Amplifier, mirror and gain resistor (l=432: about 100 kohm at nominal sheet)
-xamp VDDA VSS INP X GP GN X IB bazvi_amp
+* Amplifier with PD at VSS, mirror and gain resistor (l=432: about 100 kohm at nominal sheet)
+xamp VDDA VSS VSS INP X GP GN X IB bazvi_amp
 xmir VDDM VSSM GP GN X IOUT VCP VCN bazvi_mirror
 xr X REF VSS sky130_fd_pr__res_high_po w=1.41 l=432
 
@@ -32,7 +32,7 @@ iibg IBG VSS 1.5u
 vinn2 INN2 0 1.5
 vinp2 INP2 0 dc 1.5 ac 1
 vgp2 GP2 0 {vdd-1.2}
-xgm VDDG VSS INP2 INN2 GP2 GN2 XG IBG bazvi_amp
+xgm VDDG VSS VSS INP2 INN2 GP2 GN2 XG IBG bazvi_amp
 vxg XG 0 1.5
 
 .control

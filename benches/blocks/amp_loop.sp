@@ -20,8 +20,8 @@ vin VIN0 0 1.5
 vstep VIN VIN0 dc 0 pwl(0 0 2u 0 2.05u 0.1)
 rin VIN INP 10k
 
-* Amplifier and mirror; the probe sits between the mirror's X pin and X
-xamp VDD VSS INP X GP GN X IB bazvi_amp
+* Amplifier with PD at VSS and mirror; the probe sits between the mirror's X pin and X
+xamp VDD VSS VSS INP X GP GN X IB bazvi_amp
 xmir VDD VSS GP GN XM IOUT VCP VCN bazvi_mirror
 vinj XM X dc 0 ac 0
 iinj 0 X dc 0 ac 0

@@ -16,7 +16,8 @@ vmd ld IB_DAC 0
 cvcp VCP 0 0.5p
 cvcn VCN 0 0.5p
 
-xdut VDD VSS IB_AMP IB_DAC VCP VCN bazvi_bias
+* Run with PD at VSS
+xdut VDD VSS VSS IB_AMP IB_DAC VCP VCN bazvi_bias
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * Bias start-up bench
-* Ramp VDD from 0 V in 10 us (copy 1) and in 1 ms (copy 2), and time how
+* Ramp VDD from 0 V in 10 us (copy 1) and in 1 ms (copy 2), PD at VSS, and time how
 * long IB_AMP takes to settle once VDD has reached 97 %.
 
 * Supplies, one ramp for each copy
@@ -13,7 +13,7 @@ vma1 la1 IBA1 0
 xld1 IBD1 IBD1 VDD1 VDD1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cvcp1 VCP1 0 0.5p
 cvcn1 VCN1 0 0.5p
-xdut1 VDD1 VSS IBA1 IBD1 VCP1 VCN1 bazvi_bias
+xdut1 VDD1 VSS VSS IBA1 IBD1 VCP1 VCN1 bazvi_bias
 
 * Copy 2: the same loads
 xla2 la2 la2 VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -21,7 +21,7 @@ vma2 la2 IBA2 0
 xld2 IBD2 IBD2 VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cvcp2 VCP2 0 0.5p
 cvcn2 VCN2 0 0.5p
-xdut2 VDD2 VSS IBA2 IBD2 VCP2 VCN2 bazvi_bias
+xdut2 VDD2 VSS VSS IBA2 IBD2 VCP2 VCN2 bazvi_bias
 
 .control
 set num_threads=1

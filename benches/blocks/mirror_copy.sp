@@ -15,7 +15,7 @@ xla la la VDL VDL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 vma la IB_AMP 0
 xld ld ld VDL VDL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vmd ld IB_DAC 0
-xbias VDD VSS IB_AMP IB_DAC VCP VCN bazvi_bias
+xbias VDD VSS VSS IB_AMP IB_DAC VCP VCN bazvi_bias
 
 * Hold X and IOUT at the case's voltages
 vx X 0 1.0

@@ -10,9 +10,14 @@
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
-* Input through 10 kohm, reference through 100 ohm
+* Input through 10 kohm on channel 0, reference through 100 ohm
 vin_drive vin_drive 0 dc 2.0
-rin vin_drive VIN 10k
+rin vin_drive VIN0 10k
+vin1_drive VIN1 0 1.5
+vin2_drive VIN2 0 1.5
+vsel0 SEL0 0 0
+vsel1 SEL1 0 0
+vpd PD 0 0
 vref_drive vref_drive 0 1.5
 rref vref_drive VREF 100
 
@@ -32,7 +37,7 @@ ezt2 ZT2 0 VDD 0 {zt2}
 ezt3 ZT3 0 VDD 0 {zt3}
 ezt4 ZT4 0 VDD 0 {zt4}
 
-xdut VDD VSS VIN VREF IOUT GT0 GT1 GT2 GT3 GT4 ZT0 ZT1 ZT2 ZT3 ZT4 bazvi
+xdut VDD VSS VIN0 VIN1 VIN2 VREF IOUT SEL0 SEL1 PD GT0 GT1 GT2 GT3 GT4 ZT0 ZT1 ZT2 ZT3 ZT4 bazvi
 
 .control
 set num_threads=1
