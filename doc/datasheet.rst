@@ -5,8 +5,9 @@ Bazvi is a class-AB voltage-to-current converter on SKY130 5 V devices. It turns
 2.0 V sensor voltage into -100 to +100 uA for a current-mode ADC that samples at 50 kHz, from a
 3.0 to 3.6 V supply over 0 to 70 C. Only the push-pull pair that drives the trimmed resistor
 carries signal current, so the converter draws about 40 uA at zero output, where a class-A
-design of the same job burns 150 uA. You trim each part once, at 27 C and 3.3 V, with two
-5-bit codes on static pins.
+design of the same job burns 150 uA. A static two-bit code selects one of three sensor inputs,
+and a power-down pin turns the converter off between readings. You trim each part once, at
+27 C and 3.3 V, with two 5-bit codes on static pins.
 
 This guide gives you the design, its pins and operating conditions, the trim procedure, the
 results of the sign-off run with the run that made each figure, and the cases that a SoC team
@@ -19,20 +20,21 @@ How it works
 
 .. code-block:: text
 
-                 10k                        gp +--------------------------+
-     VIN ---/\/\---+---- INP  bazvi_amp  -------| push-pull pair     x20   |
-                   |          folded cascode    |   + cascodes  output     |--- IOUT --+-- 5k -- 1.65 V
-                   |  +- INN  + class-AB    ----| bazvi_mirror     arrays  |           |
-                   |  |                     gn  +------------+-------------+          === 1 pF
-                   |  |                                      | X
-                   |  +--------------------------------------+------------+
-                   |                                         |            |
-                   |                               bazvi_gain R(GT)   bazvi_dac z x 25 nA
-                   |                                         |
-                   |                                  VREF 1.5 V (100 ohm)
-        bazvi_bias: beta multiplier with start-up, feeds the amplifier, the DAC and the mirror cascodes
+      VIN0 -10k-+ bazvi_mux                      gp +--------------------------+
+      VIN1 -10k-+ SEL1,SEL0 ---- INP  bazvi_amp  ---| push-pull pair     x20   |
+      VIN2 -10k-+ (3: VREF)           folded cascode|   + cascodes  output     |--- IOUT --+-- 5k -- 1.65 V
+                             +- INN  + class-AB  ---| bazvi_mirror     arrays  |           |
+                             |                   gn +------------+-------------+          === 1 pF
+                             |                                   | X
+                             +-----------------------------------+------------+
+                                                                 |            |
+                                                       bazvi_gain R(GT)   bazvi_dac z x 25 nA
+                                                                 |
+                                                          VREF 1.5 V (100 ohm)
+         bazvi_bias: constant-gm core with start-up, and a PTAT plus CTAT sum for the amplifier
+         and the DAC; PD turns the bias and the amplifier off
 
-The amplifier forces VIN onto node X. The gain string R(GT) from X to VREF turns the difference
+The amplifier forces the selected input onto node X. The gain string R(GT) from X to VREF turns the difference
 into -5 to +5 uA, which the push-pull pair supplies, and the mirror copies each half by 20 into
 IOUT:
 
@@ -43,7 +45,8 @@ IOUT:
 IOUT is positive out of the pin. The amplifier's dominant pole sits at the push-pull gates, with
 10 pF of MIM between them, so almost no capacitance is left at X and IOUT lags VIN by 0.1 to
 0.3 us. The class-AB loop holds each half at 0.75 uA at zero output (tt) and lets the
-conducting half take the signal.
+conducting half take the signal. The amplifier's bias and that idle come from a current that
+goes as 1/R, so the supply current stays within 60 uA at every corner.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -51,15 +54,20 @@ conducting half take the signal.
    * - Block
      - File
      - What it does
+   * - Multiplexer
+     - ``ip/bazvi_mux.sp``
+     - 2-to-4 decoder of static 5 V gates and four native-NMOS switches onto the amplifier's
+       input: VIN0, VIN1, VIN2, or VREF at code 3
    * - Bias
      - ``ip/bazvi_bias.sp``
-     - Beta-multiplier reference with start-up; IB_AMP (1.5 uA) for the amplifier, IB_DAC
-       (200 nA) for the DAC, and the mirror's cascode gates VCP (a replica of the full-scale
-       unit) and VCN
+     - Constant-gm core with start-up for the mirror's cascode gates VCP (a replica of the
+       full-scale unit) and VCN; a PTAT plus CTAT sum, which goes as 1/R, for IB_AMP (1.5 uA)
+       and IB_DAC (200 nA). PD stops the core, its start-up and the CTAT cell and puts every
+       output at the rail that turns its load off
    * - Amplifier
      - ``ip/bazvi_amp.sp``
      - Native-NMOS folded-cascode input with a translinear class-AB drive of the push-pull
-       gates GP and GN
+       gates GP and GN; PD clamps GP to VDD and GN to VSS
    * - Mirror
      - ``ip/bazvi_mirror.sp``, ``layout/bazvi_mirror.py``
      - Push-pull units into X and two 1:20 cascoded copies into IOUT; drawn, and simulated
@@ -83,9 +91,10 @@ Pins
    * - VDD, VSS
      - supply
      - 3.0 to 3.6 V
-   * - VIN
+   * - VIN0, VIN1, VIN2
      - input
-     - 1.0 to 2.0 V, from a source of about 10 kohm; a gate, so it draws no DC current
+     - 1.0 to 2.0 V, each from a source of about 10 kohm; the selected input drives a gate, so
+       it draws no DC current, and the unselected inputs may sit anywhere in the range
    * - VREF
      - input
      - 1.5 V mid-scale reference; it carries the string current, up to 7 uA; the benches
@@ -94,6 +103,13 @@ Pins
      - output
      - -100 to +100 uA into the ADC input (1.65 V through 5 kohm, 1 pF), so the pin swings
        from 1.15 to 2.15 V
+   * - SEL1, SEL0
+     - static code
+     - 0, 1, 2 select VIN0, VIN1, VIN2; 3 puts VREF on the amplifier's input, so IOUT reads
+       the converter's own zero-scale error; 1 = VDD
+   * - PD
+     - static
+     - 1 = VDD powers the converter down, 0 runs it
    * - GT0..GT4
      - static code
      - gain trim, binary, 0 to 31, nominal 13; 1 = VDD
@@ -122,10 +138,112 @@ Operating conditions
        R, 3.0 V, 0 C) and ff_rhigh (ff, high R, 3.0 V, 70 C)
    * - Input source
      - 10 kohm, edges of 50 ns or slower
-     - every converter bench
+     - every converter bench drives VIN0 through 10 kohm and holds VIN1 and VIN2 at 1.5 V
+       through their own 10 kohm, unless the row names other inputs
+   * - Pin edges
+     - SEL and PD edges of 50 ns or slower
+     - the mode benches
    * - Load
      - 1.65 V through 5 kohm, 1 pF
      - every converter bench; the mirror headroom bench holds IOUT at 1.15 and 2.15 V
+
+Modes
+-----
+
+Figures in this section come from the whole run named at the head of the results, at the five
+corners, except the cases at the end, which come from one ``signoff sim signoff/bazvi.toml
+modes --corner C --samples 0`` run at each corner, at the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - PD
+     - SEL1, SEL0
+     - Supply current
+     - IOUT
+   * - Run
+     - 0
+     - 0, 1 or 2
+     - 38.3 to 56.1 uA at full DAC code (46.0 uA at tt), 33.4 to 49.6 uA at z = 0
+     - the selected input's conversion
+   * - Zero check
+     - 0
+     - 3
+     - as Run
+     - the converter's zero-scale error, with every sensor still connected
+   * - Power-down
+     - 1
+     - any
+     - at most 2.7 nA (powerdown_current, ff_hot)
+     - off: at most 0.25 nA into the ADC load (powerdown_output)
+   * - Wake-up
+     - falls to 0
+     - any
+     - rises to the Run figure
+     - swings before it settles, as below
+
+In power-down the bias core, its start-up and the CTAT cell stop, every bias output rests at
+the rail that turns its load off, and the amplifier clamps GP to VDD and GN to VSS, so both
+output arrays are off. The multiplexer's decoder is static CMOS and still follows SEL. X rests
+at VREF through the gain string.
+
+Wake-up to the first valid sample
+    1. Set SEL to the channel you will read, before or during power-down.
+    2. Take PD low.
+    3. Discard every ADC sample taken within 50 us of the PD edge (wake_up, at most 50 us at
+       every corner). IOUT is within 1 uA of its settled value 8.2 to 15.4 us after the edge
+       in the run: 15.4 us at ss_cold after a power-down held since power-up, and at most
+       13.6 us over 10 mismatch samples at ss_cold after a 0.5 us pulse (wake_up_mismatch).
+    4. Take the first sample after that. At 50 kHz it is the third.
+
+    IOUT stays within 5 uA of zero for the first 6 to 14 us while the bias and the amplifier's
+    gates charge, then overshoots as the loop closes. At ss_cold it swings to -144 uA at
+    VIN0 = 1.0 V and to +93 uA at 2.0 V; over the five corners it reaches -182 and +123 uA,
+    both at ss_rlow. Your ADC input must tolerate that excursion for the length of the
+    wake-up.
+
+Channel change to the first valid sample
+    1. Change SEL right after a sample.
+    2. Take the next sample no earlier than 10 us after the SEL edge (channel_switch, at most
+       10 us at every corner). IOUT is within 1 uA of its new value 2.0 to 3.2 us after the
+       edge in the run, so at 50 kHz the next sample, 20 us later, is valid.
+
+    An unselected input couples into IOUT through its off switch: at most 8.5e-8 uA from two
+    25 kHz full-range sines (channel_crosstalk), at the simulator's floor. Each code's IOUT
+    sits within 0.28 uA of its own input's ideal value at tt (channel_select).
+
+Cases a SoC can get wrong
+    The modes bench (``signoff sim signoff/bazvi.toml modes --corner C --samples 0 -j 1``, one
+    run at each of the five corners at commit 48002bd) runs three pin sequences in one
+    transient at the nominal codes (GT = 13, z = 0), with every pin edge 50 ns. IOUT levels
+    are untrimmed, so they move with the corner's resistors.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Case
+         - Sequence
+         - What IOUT does, over the five corners
+       * - SEL changed during power-down
+         - running on VIN0 = 1.0 V, PD high, SEL 0 to 1 (VIN1 = 2.0 V) 10 us later, PD low
+           10 us after that
+         - wakes onto VIN1; dips at most 13 uA below zero (VIN0's value is -85 to
+           -119 uA), then is within 1 uA of VIN1's value 8.9 to 14.4 us after the PD edge
+           (ss_cold worst), overshooting it by at most 3.6 uA
+       * - PD pulse shorter than the wake-up
+         - PD high for 0.5 us, low for 3 us, high again for 0.5 us, then low
+         - each PD rise powers the converter down again and the wake-up starts over; within
+           1 uA 8.5 to 13.7 us after the last PD fall (12.0 to 17.3 us after the first), at
+           most 6.1 uA below zero on the way and 3.8 uA above its value
+       * - SEL changed again before settling
+         - SEL 0 to 1, then 1 to 2 (VIN2 = 1.5 V, both bits in one edge) 1 us later
+         - follows the last code; it had moved from VIN0's value to between +9.6 and +58 uA
+           toward VIN1's, and is within 1 uA of VIN2's value 0.71 to 1.03 us after the
+           second edge
+
+    So count the wake-up's 50 us from the last PD fall, and the channel change's 10 us from
+    the last SEL edge. SEL may change at any time in power-down.
 
 Trim procedure
 --------------
@@ -153,6 +271,8 @@ z = 0, and returns both codes or refuses the part with its reason:
 A typical part needs two or three pairs of readings. ``make solver-check`` compares the
 solver's codes with the best neighbouring codes on the transistors at tt, ss_cold and ff_hot
 (doc/solver.rst), and ``make yield`` trims 1000 drawn parts through the model (doc/yield.rst).
+Both records were made at commit 3775ac9, before the multiplexer and the 1/R bias, and have not
+been rerun on this design.
 
 Behavioural model
 -----------------
@@ -197,7 +317,7 @@ its extracted layout (capacitance only).
 
 .. results: begin, written by scripts/results.py
 
-Run: signoff run signoff/bazvi.toml -j 5 at commit 5d9b053 on 2026-12-25, 15 min 56 s, after signoff run signoff/bazvi_mirror.toml. Verdicts: bazvi.toml SIGNOFF PASS, bazvi_mirror.toml SIGNOFF PASS.
+Run: signoff run signoff/bazvi.toml -j 8 at commit 48002bd on 2026-12-25, 11 min 28 s, after signoff run signoff/bazvi_mirror.toml. Verdicts: bazvi.toml SIGNOFF PASS, bazvi_mirror.toml SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -216,103 +336,109 @@ Run: signoff run signoff/bazvi.toml -j 5 at commit 5d9b053 on 2026-12-25, 15 min
      - met
    * - zero_scale
      - max 2 uA
-     - 0.0041838 uA
+     - 0.0014623 uA
      - ff_hot temp=70
      - schematic, extracted mirror
      - met
    * - inl
      - max 1 uA
-     - 0.0066931 uA
+     - 0.0068428 uA
      - ss_cold
      - schematic, extracted mirror
      - met
    * - settling
      - max 10 us
-     - 2.8643 us
+     - 3.1527 us
      - ff_rhigh
      - schematic, extracted mirror
      - met
    * - phase_margin
      - min 55 deg
-     - 62.176 deg
-     - ss_rlow
+     - 60.317 deg
+     - ss_cold
      - schematic, extracted mirror
      - met
    * - noise
      - max 50 nA
-     - 5.1218 nA
+     - 5.1064 nA
      - ss_cold temp=70
      - schematic, extracted mirror
      - met
    * - quiescent
      - max 60 uA
-     - 45.448 uA
+     - 46.05 uA
      - tt
      - schematic, extracted mirror
      - met
    * - full_scale_mismatch
      - max 2 %
-     - 1.1801 %
-     - tt temp=27 sample 2
+     - 1.3545 %
+     - tt temp=27 sample 7
      - schematic, extracted mirror
      - met
    * - zero_scale_mismatch
      - max 2 uA
-     - 0.35827 uA
-     - tt temp=0 sample 8
+     - 0.41566 uA
+     - tt temp=70 sample 6
      - schematic, extracted mirror
      - met
    * - function_typical
      - max 4 uA
-     - 1.6842 uA
+     - 1.6945 uA
      - tt
      - schematic, extracted mirror
      - met
    * - function
      - max 8 uA
-     - 2.6609 uA
+     - 2.4357 uA
      - ss_cold
      - schematic, extracted mirror
      - met
    * - startup
      - max 50 us
-     - 10.829 us
+     - 15.702 us
+     - ss_cold
+     - schematic, extracted mirror
+     - met
+   * - wake_up
+     - max 50 us
+     - 15.393 us
      - ss_cold
      - schematic, extracted mirror
      - met
    * - model_agreement
      - max 0.5 %
-     - 0.0028714 %
+     - 0.0028938 %
      - ss_rlow
      - model against schematic, extracted mirror
      - met
    * - full_scale_temperature
      - max 3 %
-     - 2.3733 %
+     - 2.3735 %
      - tt temp=0
      - schematic, extracted mirror
      - met (stretch)
    * - zero_drift
      - max 0.5 uA
-     - 0.014032 uA
-     - tt sample 6
+     - 0.031945 uA
+     - tt sample 9
      - schematic, extracted mirror
      - met (stretch)
    * - zero_untrimmed
      - no limit
-     - -0.00069613 uA
+     - -0.00075222 uA
      - tt
      - schematic, extracted mirror
      - measured (stretch)
    * - zero_untrimmed_mean
      - no limit
-     - 0.035575 uA
+     - 0.02913 uA
      - tt, mean of 20 samples
      - schematic, extracted mirror
      - measured (stretch)
    * - zero_untrimmed_sigma
      - no limit
-     - 0.21425 uA
+     - 0.29921 uA
      - tt, sigma of 20 samples
      - schematic, extracted mirror
      - measured (stretch)
@@ -324,49 +450,97 @@ Run: signoff run signoff/bazvi.toml -j 5 at commit 5d9b053 on 2026-12-25, 15 min
      - measured (stretch)
    * - zero_scale_dac_corners
      - max 2 uA
-     - 0.42395 uA
-     - ff_hot temp=27 sample 1
+     - 0.26384 uA
+     - ff_hot temp=27 sample 4
      - schematic, extracted mirror
      - met
    * - tracking_25k
      - max 1 uA
-     - 2.3539 uA
-     - ss_cold
+     - 2.5122 uA
+     - ff_rhigh
      - schematic, extracted mirror
      - missed (stretch)
    * - thd_25k
      - max -48 dB
-     - -38.629 dB
-     - ss_cold
+     - -37.158 dB
+     - ff_rhigh
      - schematic, extracted mirror
      - missed (stretch)
    * - inl_mismatch
      - max 1 uA
-     - 0.21269 uA
-     - ss_cold sample 10
+     - 0.15661 uA
+     - ss_cold sample 7
      - schematic, extracted mirror
      - met
    * - zero_scale_spread
      - max 2 uA
-     - 0.39956 uA
+     - 0.56576 uA
      - ss_cold, 3sigma of 20 samples
      - schematic, extracted mirror
      - met
    * - phase_margin_hot_low_r
      - min 55 deg
-     - 62.583 deg
+     - 65.343 deg
      - ss_rlow temp=70
      - schematic, extracted mirror
      - met
    * - settling_hot_low_r
      - max 10 us
-     - 2.0102 us
+     - 2.3075 us
      - ss_rlow temp=70
+     - schematic, extracted mirror
+     - met
+   * - quiescent_corners
+     - max 60 uA
+     - 56.123 uA
+     - ss_rlow
+     - schematic, extracted mirror
+     - met
+   * - amp_headroom
+     - min 0.1 V
+     - 0.12271 V
+     - ff_rhigh
+     - schematic, extracted mirror
+     - met
+   * - wake_up_mismatch
+     - max 50 us
+     - 13.602 us
+     - ss_cold sample 2
+     - schematic, extracted mirror
+     - met
+   * - powerdown_current
+     - max 1 uA
+     - 0.0026603 uA
+     - ff_hot
+     - schematic, extracted mirror
+     - met
+   * - powerdown_output
+     - max 0.39 uA
+     - 0.00024566 uA
+     - ss_cold
+     - schematic, extracted mirror
+     - met
+   * - channel_switch
+     - max 10 us
+     - 3.1772 us
+     - ff_rhigh
+     - schematic, extracted mirror
+     - met
+   * - channel_crosstalk
+     - max 0.39 uA
+     - 8.4673e-08 uA
+     - ff_hot
+     - schematic, extracted mirror
+     - met
+   * - channel_select
+     - max 2 uA
+     - 0.27564 uA
+     - tt
      - schematic, extracted mirror
      - met
    * - full_scale_copy
      - max 2 %
-     - 0.037771 %
+     - 0.037772 %
      - ss_cold
      - extracted mirror alone
      - met
@@ -384,40 +558,40 @@ The model against the transistors, from the model bench of the same run, at each
      - Full scale: model / transistors (%)
      - IOUT at 1.5 V: model / transistors (uA)
    * - tt
-     - -0.2749 / -0.2747
+     - -0.2751 / -0.2749
      - -0.2644 / -0.2636
-     - 0.0008005
+     - 0.0007965
      - 12, 0
      - 1.118 / 1.119
-     - -0.001011 / -0.0007654
+     - -0.001052 / -0.0008223
    * - ss_cold
      - -10.57 / -10.57
      - -10.56 / -10.56
-     - 0.001959
+     - 0.001921
      - 4, 0
      - 2.216 / 2.216
-     - -0.0008394 / -0.0006975
+     - -0.0009342 / -0.0008358
    * - ff_hot
      - 13.33 / 13.33
      - 13.34 / 13.34
-     - 0.0003249
+     - 0.0002617
      - 24, 0
-     - 1.773 / 1.772
-     - -0.004373 / -0.004184
+     - 1.769 / 1.768
+     - -0.001658 / -0.001462
    * - ss_rlow
      - 19.15 / 19.15
      - 19.17 / 19.17
-     - 0.002871
+     - 0.002894
      - 25, 0
      - 2.026 / 2.027
-     - -0.0009294 / -0.000753
+     - -0.0009891 / -0.0008341
    * - ff_rhigh
      - -14.97 / -14.97
      - -14.96 / -14.96
-     - 0.002184
+     - 0.002205
      - 3, 0
-     - 1.297 / 1.295
-     - -0.001481 / -0.001342
+     - 1.297 / 1.296
+     - -0.001427 / -0.001272
 
 The model's own figures at the same codes, as model / transistors where the row holds the same figure at that corner in the same run: INL against inl, the full scale at 0 and 70 C against full_scale_temperature, the noise (GT = 0, z = +15, at the corner's own temperature) against noise, which runs at ss_cold alone, and the 25 kHz residue and THD against tracking_25k and thd_25k. zero_drift holds mismatch samples at tt, so the model's nominal drift stands alone, and no row runs at 10 or 5 kHz.
 
@@ -435,55 +609,55 @@ The model's own figures at the same codes, as model / transistors where the row 
      - 10 kHz residue (uA)
      - 5 kHz residue (uA)
    * - tt
-     - 0.003771 / 0.004456
+     - 0.003833 / 0.00452
      - 2.372 / 2.373
      - 1.168 / 1.168
-     - 0.0006428
-     - 5.568
-     - 1.652 / 1.552
-     - -41.03 / -41
-     - 0.6613
-     - 0.3316
+     - 0.0003593
+     - 5.567
+     - 1.667 / 1.563
+     - -40.96 / -40.93
+     - 0.6674
+     - 0.3348
    * - ss_cold
-     - 0.006065 / 0.006693
+     - 0.006124 / 0.006843
      - 2.216 / 2.216
-     - 1.387 / 1.389
-     - 0.0003958
-     - 4.983 / 4.881
-     - 2.275 / 2.354
-     - -39.5 / -38.63
-     - 0.9116
-     - 0.4576
+     - 1.388 / 1.389
+     - 0.0002851
+     - 5.008 / 4.906
+     - 1.675 / 1.817
+     - -41.36 / -40.37
+     - 0.6716
+     - 0.3376
    * - ff_hot
-     - 0.002193 / 0.002847
+     - 0.001922 / 0.002539
      - 1.677 / 1.678
-     - 1.773 / 1.772
-     - 0.003164
-     - 6.413
-     - 1.07 / 0.8166
-     - -43.01 / -44.55
-     - 0.427
-     - 0.2134
+     - 1.769 / 1.768
+     - 0.0005161
+     - 6.357
+     - 1.704 / 1.289
+     - -40.23 / -41.66
+     - 0.6809
+     - 0.3406
    * - ss_rlow
-     - 0.002916 / 0.003065
+     - 0.002994 / 0.003118
      - 2.026 / 2.027
-     - 1.432 / 1.432
-     - 0.002939
-     - 6.004
-     - 1.441 / 1.097
-     - -42.06 / -43.55
-     - 0.5766
-     - 0.289
+     - 1.428 / 1.429
+     - 0.0004591
+     - 6.016
+     - 1.31 / 0.9977
+     - -42.61 / -44.12
+     - 0.5244
+     - 0.2629
    * - ff_rhigh
-     - 0.007044 / 0.006235
-     - 2.309 / 2.312
-     - 1.297 / 1.295
-     - 0.0004743
-     - 5.274
-     - 1.853 / 2.036
-     - -39.91 / -38.7
-     - 0.7421
-     - 0.3726
+     - 0.006746 / 0.006278
+     - 2.309 / 2.313
+     - 1.297 / 1.296
+     - 0.0003323
+     - 5.257
+     - 2.411 / 2.512
+     - -38.24 / -37.16
+     - 0.9656
+     - 0.4844
 
 .. results: end
 
@@ -508,6 +682,12 @@ named above; each names its run in its footer.
 .. image:: noise.png
    :alt: output noise density
 
+.. image:: wake.png
+   :alt: IOUT through the wake-up after a held power-down and after a 0.5 us pulse
+
+.. image:: channel.png
+   :alt: IOUT through a channel change from VIN0 to VIN1 and back
+
 .. image:: mirror_layout.png
    :alt: the drawn output mirror
 
@@ -516,42 +696,48 @@ Special cases
 
 Start-up
     The bias block has a start-up injector. IOUT settles within 1 % of its final value at most
-    10.8 us after VDD crosses 97 % of its final value, for supply ramps of 10 us and 1 ms from
-    0 V (row startup, worst at ss_cold, in the run above). A planted fault with the injector's
-    gate on VDD fails that row.
+    15.7 us after VDD crosses 97 % of its final value, for supply ramps of 10 us and 1 ms from
+    0 V (row startup, worst at ss_cold, in the run above). The CTAT share of IB_AMP waits for
+    the CTAT cell, so start-up is about 5 us slower than with the core's current alone
+    (doc/failures.rst, Bias).
 
 Supply current away from typical
-    The quiescent row holds tt alone, with the DAC at full code (z = +15). The supply follows
-    the beta-multiplier bias, which runs up to 1.55 times its design value: the iq bench reads
-    65.2 uA at ff_hot and 66.2 uA at ss with low resistors, 70 C and 3.0 V at full code, and
-    40.0 uA at tt with z = 0 (``signoff sim signoff/bazvi.toml iq`` at those corners, at commit
-    c0ecee7, whose circuits are those of this run).
+    The quiescent row holds tt alone, with the DAC at full code (z = +15); quiescent_corners
+    holds the same bench at every corner to the same 60 uA. The amplifier's bias and the
+    push-pull idle go as 1/R, so the supply current is highest with low resistors: 56.1 uA at
+    ss_rlow and 55.4 uA at ff_hot, 38.3 uA at ff_rhigh, in the run above.
 
 25 kHz tracking
-    IOUT follows a full-scale 25 kHz sine with a residue of 0.8 to 2.4 uA after fitting offset,
-    gain and delay, and THD of -44.5 to -38.6 dB. Both are stretch rows, and both are missed:
-    the loop lags IOUT most through crossover, where each half runs at its 0.75 uA idle. The
-    model predicts the same residue from the amplifier block's phase at 25 kHz (model table).
-    For an 8-bit ADC with an LSB of 0.78 uA this is up to three LSB at 25 kHz. The residue falls
-    in proportion to the input frequency: the model's figures at 10 and 5 kHz are in the same
-    table. doc/failures.rst records four attempts.
+    IOUT follows a full-scale 25 kHz sine with a residue of 1.00 to 2.51 uA after fitting
+    offset, gain and delay, and THD of -44.1 to -37.2 dB, both worst at ff_rhigh and best at
+    ss_rlow. Both are stretch rows, and both are missed: the loop lags IOUT most through
+    crossover, where each half runs at its idle current, which follows the 1/R bias. The model
+    predicts the same residue from the amplifier block's phase at 25 kHz (model table). For an
+    8-bit ADC with an LSB of 0.78 uA this is up to three LSB at 25 kHz. The residue falls in
+    proportion to the input frequency: the model's figures at 10 and 5 kHz are in the same
+    table. doc/failures.rst records four attempts and the cost of the 1/R bias.
 
 Mismatch
-    The CI rows hold mismatch at typical with 10 to 20 fixed-seed samples. ``make mismatch`` runs
-    50 samples at ss_cold and ff_hot (doc/mismatch.rst): every sample met its row, with full
-    scale at most 1.38 % and zero scale at most 0.59 uA. ``make yield`` draws 1000 parts a
-    corner from the block benches' mismatch sigmas and trims each through the model
-    (doc/yield.rst): every part met every binding row that the model can evaluate at tt,
-    ss_cold and ff_hot, and the solver refused none. The model's parts spread the untrimmed
+    The CI rows hold mismatch at typical with 10 to 20 fixed-seed samples, and wake_up_mismatch
+    at ss_cold with 10. The longer records were made before the multiplexer, the power-down
+    and the 1/R bias, and have not been rerun on this design. ``make mismatch`` ran 50 samples
+    at ss_cold and ff_hot at commit c0ecee7 (doc/mismatch.rst): every sample met its row, with
+    full scale at most 1.38 % and zero scale at most 0.59 uA. ``make yield`` drew 1000 parts a
+    corner from the block benches' mismatch sigmas and trimmed each through the model at commit
+    3775ac9 (doc/yield.rst): every part met every binding row that the model can evaluate at
+    tt, ss_cold and ff_hot, and the solver refused none. The model's parts spread the untrimmed
     mid-scale output 1.8 times as wide as the transistors', since their blocks are drawn
     independently; after the trim they match the transistor record.
 
 Crossings of the ranges
     ``make crossings`` runs each block's shortest bench at the crossings of supply and
-    temperature (doc/crossings.rst). 92 of 96 runs met every criterion; the four misses are the
-    amplifier's bias current above its record window at ss with low resistors and 70 C, where
-    the converter still meets phase margin and settling (rows phase_margin_hot_low_r and
-    settling_hot_low_r).
+    temperature with every corner's process and resistors, the power-down, multiplexer and
+    amplifier headroom benches among them (doc/crossings.rst). All 210 runs met every
+    criterion. IB_AMP stays within 1.22 to 1.89 uA, the amplifier's signal-path devices keep
+    at least 0.104 V above VDSAT (ff_rhigh, 0 C, 3.0 V) and the mirror's at least 0.111 V, and
+    after PD falls the bias is back within 10.6 us and the amplifier's loop within 7.7 us. The
+    rows phase_margin_hot_low_r and settling_hot_low_r hold the converter at ss with low
+    resistors, 70 C and 3.0 V.
 
 Trim refused
     The solver refuses a part rather than return a code it cannot stand behind: a span outside
@@ -561,18 +747,19 @@ Trim refused
 Untrimmed part
     With GT = 13 and z = 0 the gain is off by the resistor's sheet spread: -15 to +19 % over the
     corners (model table, transistors' column). The mid-scale output reads as the rows
-    zero_untrimmed, zero_untrimmed_mean and zero_untrimmed_sigma give: 0.21 uA sigma over 20
-    mismatch samples at tt.
+    zero_untrimmed, zero_untrimmed_mean and zero_untrimmed_sigma give: 0.30 uA sigma over 20
+    mismatch samples at tt, in the run above.
 
 Planted faults
-    The sign-off run plants two circuit faults in a copy and must see a row fail: the start-up
-    injector's gate on VDD (caught by startup, 228.6 us against 50 us) and the coupling
-    capacitors wired from GP to X as a textbook Miller capacitor (caught by phase_margin,
-    -3.9 deg against 55 deg). The second also moves the model: the amplifier block's phase at
-    25 kHz turns into a lead of 0.8 to 1.1 us, and the model's 25 kHz residue at tt rises from
-    1.65 to 18.8 uA (``signoff sim signoff/bazvi.toml model --corner tt`` on a patched copy at
-    commit 224acad). The drawn mirror's configuration plants a cascode drain left off IOUT,
-    which LVS catches.
+    The sign-off run plants three circuit faults, each in a copy, and must see a row fail: the
+    start-up injector's gate on VDD (caught by startup), the start-up's injection path left
+    ungated in power-down (caught by powerdown_current), and the coupling capacitors wired from
+    GP to X as a textbook Miller capacitor (caught by phase_margin). All three were caught in
+    the run above. The third also moves the model: the amplifier block's phase at 25 kHz turns
+    into a lead of 0.8 to 1.1 us, and the model's 25 kHz residue at tt rises from 1.65 to
+    18.8 uA (``signoff sim signoff/bazvi.toml model --corner tt`` on a patched copy at commit
+    224acad, before the 1/R bias). The drawn mirror's configuration plants a cascode drain left
+    off IOUT, which LVS catches.
 
 Area
     Only the output mirror is drawn: 426.7 x 111.3 um (47,499 um2). The other blocks have no

@@ -5,7 +5,9 @@ The plan was reviewed before design work by working concrete cases through it at
 corner, with real loads and parasitics, and recomputing its budgets. The table keeps each
 finding, what was done about it and what covers it now. A second review of the plan added
 case Z1. A measured review of the first circuit added F1 to F4, a review of their repairs P1
-to P5, and the crossings record C1 to C3. "Bench row" means a row of ``signoff/bazvi.toml`` or of the locked limits it includes.
+to P5, and the crossings record C1 to C3. A measured review of the signed-off converter added
+D1 to D5, and a review of the plan for the multiplexer and power-down added M1 to M4. D1, D4
+and D5 are not repaired in this design; the table says so in each. "Bench row" means a row of ``signoff/bazvi.toml`` or of the locked limits it includes.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +105,7 @@ to P5, and the crossings record C1 to C3. "Bench row" means a row of ``signoff/b
      - VDD - VCP is the drop of a res_high_po resistor at a current of one third PTAT and two
        thirds CTAT share, plus a cascode copy's VSG at full-scale density. Units of W/L 1.9 at
        L = 16 um, PMOS cascodes w = 40, VCN 75 mV higher. Every signal device keeps at least
-       0.112 V above VDSAT at GT = 0, at the five corners and their crossings.
+       0.111 V above VDSAT at GT = 0, at the five corners and their crossings.
      - Block bench blk_mirror_margin (make crossings), project row inl_mismatch (0.213 uA
        worst).
    * - F2
@@ -169,14 +171,14 @@ to P5, and the crossings record C1 to C3. "Bench row" means a row of ``signoff/b
      - The layout fault is a connectivity slip: one output cascode's drain left off IOUT.
      - Fault mirror_cascode_drain_open, caught by LVS.
    * - C1
-     - At ss with low resistors, 70 C and 3.0 V the bias current is 2.33 uA, 1.55 times its
+     - At ss with low resistors, 70 C and 3.0 V the bias current was 2.33 uA, 1.55 times its
        design value and above every corner's.
      - Minor
-     - The converter still meets its loop rows there; the supply current is 66 uA, which only
-       typical is held to. The case is kept as two rows and the record lists the bias window
-       as missed.
-     - Project rows phase_margin_hot_low_r (62.6 deg) and settling_hot_low_r (2.01 us),
-       doc/crossings.rst.
+     - The loop rows were met there, and the case is kept as two rows. The repair of D3 took
+       IB_AMP there to 1.84 uA, inside the record's window, and the supply current to
+       quiescent_corners.
+     - Project rows phase_margin_hot_low_r (65.3 deg) and settling_hot_low_r (2.31 us) in the
+       whole run at 48002bd; blk_bias in doc/crossings.rst (1.22 to 1.89 uA).
    * - C2
      - At 70 C and 3.0 V a closed gain switch reached R_U/15 with the low sheet, against the
        R_U/20 that keeps its supply change out of the gain budget.
@@ -189,4 +191,81 @@ to P5, and the crossings record C1 to C3. "Bench row" means a row of ``signoff/b
      - Major
      - Two thirds of the replica current from the CTAT share, whose current times R ignores
        the sheet, and a 4 % shorter resistor.
-     - doc/crossings.rst (blk_mirror_margin, 0.112 V worst).
+     - doc/crossings.rst (blk_mirror_margin, 0.111 V worst).
+   * - D1
+     - The 25 kHz residue is limited by the phase margin at full scale, not by the 60 uA
+       budget: the crossover moves about 2.6 times between idle and full scale, so more gm1
+       (tail doubled, 1.00 uA and -44.8 dB) costs the margin (53 degrees).
+     - Serious
+     - Not repaired in this design; it is the next work on the loop: flatten the loop gain over
+       output level, keep C_X low, then spend the quiescent budget on gm1.
+     - Project rows tracking_25k (2.51 uA worst, ff_rhigh) and thd_25k (-37.2 dB worst,
+       ff_rhigh) in the whole run at 48002bd, stretch, missed and listed in signoff/pending.
+   * - D2
+     - The amplifier's PMOS output-side fold cascode XMPCB was 0.027 V into triode at ff_hot,
+       because the w=1 l=20 diode that set vbpc followed the bias spread with its own VSG.
+     - Major
+     - vbpc from a triode copy of a fold source under a diode of the cascode's geometry
+       (doc/failures.rst, Amplifier, attempt 2).
+     - Project row amp_headroom, every corner (0.123 V worst, ff_rhigh, in the whole run at 48002bd);
+       blk_amp_headroom in doc/crossings.rst.
+   * - D3
+     - The bias current spread 1.95 times over the corners, so the supply current at full DAC
+       code reached 65.2 uA at ff_hot and 66.2 uA at ss with low resistors, 70 C and 3.0 V.
+     - Major
+     - IB_AMP, and with it the push-pull idle, from one fifth PTAT and four fifths CTAT, a sum
+       that goes as 1/R (doc/failures.rst, Bias, attempt 4). It costs 25 kHz linearity at
+       high resistors, also recorded there.
+     - Project row quiescent_corners, every corner (56.1 uA worst, ss_rlow, in the whole run at 48002bd); row
+       quiescent (46.1 uA at tt); blk_bias in doc/crossings.rst.
+   * - D4
+     - The IP is about six times the class-A ancestor's area (0.13 to 0.15 mm2 estimated), and
+       the mirror's box is about 40 % empty.
+     - Minor
+     - Not repaired in this design; the gain string and the DAC are drawn next, then the mirror
+       is folded into two dimensions.
+     - Reported row mirror_area (47,499 um2); no row yet for the other blocks.
+   * - D5
+     - The mirror is a one-dimensional centroid without the planned dummy ring, so a quadratic
+       gradient does not cancel and the cascode rows have no dummies.
+     - Minor
+     - Not repaired in this design; the mirror is redrawn as a two-dimensional common-centroid
+       array with a full dummy ring after the loop work of D1.
+     - Rows full_scale_copy and zero_scale_spread on the drawn mirror; no simulation has a
+       gradient.
+   * - M1
+     - After a short power-down the start-up's sense node sd stays high, so the start-up fires
+       only about 31 us after PD rose, and IOUT settles 41 us after a 0.5 us pulse at ss_cold.
+     - Major
+     - PD pulls sd to VSS through an NMOS.
+     - Row wake_up, with a 0.5 us pulse (15.4 us worst, ss_cold), and project row
+       wake_up_mismatch over 10 samples at ss_cold (13.6 us), both in the whole run at 48002bd; blk_bias_pd in
+       doc/crossings.rst.
+   * - M2
+     - In power-down nothing held the CTAT cell's gate cg, so its 0.8 pF kept current flowing
+       through the 1 Mohm string for 100 us and more.
+     - Major
+     - PD pulls cg to VSS, and a series device opens the start-up's injection path.
+     - Project row powerdown_current, read from 150 to 200 us after PD rises while running
+       (2.7 nA worst, ff_hot, in the whole run at 48002bd); fault startup_injector_ungated, which that row
+       catches.
+   * - M3
+     - Three mode rows read under a thousandth of their limits, at the simulator's gmin floor,
+       which signoff fails for a correct design.
+     - Major
+     - powerdown_current, powerdown_output and channel_crosstalk list their figures in the
+       bench's as_printed, and each row's text says that a correct design reads at the floor.
+       The zero check at code 3 is held by channel_select, each code's IOUT against its own
+       input's ideal, well above the floor.
+     - Project rows powerdown_output (0.25 nA), channel_crosstalk (8.5e-8 uA) and
+       channel_select (0.28 uA at tt), in the whole run at 48002bd.
+   * - M4
+     - A drawn block's DNL cannot fail from anything that drawing changes, since a
+       capacitance-only extraction keeps every resistance and size; what drawing changes is
+       the capacitance on X.
+     - Minor
+     - The locked rows of the gain string and the DAC hold their capacitance at X (0.15 and
+       0.05 pF); DNL stays as project rows. Copied into signoff/ with the other locked limits;
+       the blocks are drawn and held to them next.
+     - signoff/bazvi_gain.limits.toml and signoff/bazvi_dac.limits.toml, not yet run: no
+       configuration includes them, and signoff/pending lists both.

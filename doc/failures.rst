@@ -159,6 +159,13 @@ Bias
   resistors stays the worst case for any mix of the two shares. The CTAT share waits for
   the CTAT cell, whose 0.8 pF at cg charges from about 0.25 uA, so the converter's start-up
   at ss_cold grew from 10.8 to 15.6 us.
+
+  The kept bias costs 25 kHz linearity where the resistors are high. IB_AMP now falls with
+  R, so at ff_rhigh the loop idles slower than before: in the whole run at 48002bd
+  tracking_25k reads 2.51 uA and thd_25k -37.2 dB there (both worst at ff_rhigh), against
+  2.35 uA and -38.6 dB worst (ss_cold) in the whole run at 5d9b053, and 1.00 uA and -44.1 dB
+  at ss_rlow, where IB_AMP is highest. Both are stretch rows, already missed; the binding
+  quiescent_corners row needs the 1/R bias, so the kept design takes the cost.
 - A power-down that ended with the start-up's sense node sd still high would leave the core
   off until the native pull-down discharged sd, about 31 us at ss_cold, and the CTAT cell
   kept running through the 1 Mohm string for 100 us and more on the charge at cg. Fix: PD

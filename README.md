@@ -4,26 +4,28 @@ Bazvi is a class-AB voltage-to-current converter on SKY130 5 V devices. It turns
 sensor voltage into -100 to +100 uA for a current-mode ADC sampling at 50 kHz, from a 3.0 to
 3.6 V supply over 0 to 70 C. Only the push-pull pair that drives the trimmed resistor carries
 signal current, so the converter idles at about 40 uA where a class-A design of the same job
-burns 150 uA.
+burns 150 uA. A static two-bit code selects one of three sensor inputs, and a power-down pin
+turns the whole converter off between readings.
 
 ```
-              10k                        gp +--------------------------+
-  VIN ---/\/\---+---- INP  bazvi_amp  -------| push-pull pair     x20   |
-                |          folded cascode    |   + cascodes  output     |--- IOUT --+-- 5k -- 1.65 V
-                |  +- INN  + class-AB    ----| bazvi_mirror     arrays  |           |
-                |  |                     gn  +------------+-------------+          === 1 pF
-                |  |                                      | X
-                |  +--------------------------------------+------------+
-                |                                         |            |
-                |                               bazvi_gain R(GT)   bazvi_dac z x 25 nA
-                |                                         |
-                |                                  VREF 1.5 V (100 ohm)
-     bazvi_bias: beta multiplier with start-up, feeds the amplifier, the DAC and the mirror cascodes
+  VIN0 -10k-+ bazvi_mux                      gp +--------------------------+
+  VIN1 -10k-+ SEL1,SEL0 ---- INP  bazvi_amp  ---| push-pull pair     x20   |
+  VIN2 -10k-+ (3: VREF)           folded cascode|   + cascodes  output     |--- IOUT --+-- 5k -- 1.65 V
+                         +- INN  + class-AB  ---| bazvi_mirror     arrays  |           |
+                         |                   gn +------------+-------------+          === 1 pF
+                         |                                   | X
+                         +-----------------------------------+------------+
+                                                             |            |
+                                                   bazvi_gain R(GT)   bazvi_dac z x 25 nA
+                                                             |
+                                                      VREF 1.5 V (100 ohm)
+     bazvi_bias: constant-gm core with start-up, and a PTAT plus CTAT sum for the amplifier and
+     the DAC; PD turns the bias and the amplifier off
 ```
 
-The amplifier forces VIN onto node X. The resistor R(GT) from X to VREF turns the difference into
-a current of -5 to +5 uA, which the push-pull pair supplies, and the mirror copies it by 20 into
-IOUT:
+The amplifier forces the selected input onto node X. The resistor R(GT) from X to VREF turns the
+difference into a current of -5 to +5 uA, which the push-pull pair supplies, and the mirror
+copies it by 20 into IOUT:
 
     IOUT = 20 ((V(X) - VREF) / R(GT) + z x 25 nA),   R(GT) = 82 kohm + GT x 1.4 kohm
 
@@ -36,11 +38,77 @@ capacitance is left at X and IOUT lags VIN by 0.1 to 0.3 us. The output mirror i
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| VIN | input | 1.0 to 2.0 V, from a source of about 10 kohm |
+| VIN0, VIN1, VIN2 | input | 1.0 to 2.0 V, each from a source of about 10 kohm; the unselected inputs may sit anywhere in that range |
 | VREF | input | 1.5 V mid-scale reference |
 | IOUT | output | -100 to +100 uA into the ADC input (1.65 V, 5 kohm, 1 pF) |
+| SEL1, SEL0 | static code | 0, 1, 2 select VIN0, VIN1, VIN2; 3 puts VREF on the amplifier's input, so IOUT reads the converter's own zero-scale error |
+| PD | static | 1 = VDD powers the converter down, 0 runs it |
 | GT0..GT4 | static code | gain trim, binary, 0 to 31, nominal 13 |
 | ZT0..ZT4 | static code | zero trim, sign-magnitude: ZT0..ZT3 give abs(z), ZT4 = 1 makes z negative |
+
+## Modes
+
+Figures in this section come from the whole run named at the head of the results tables, at the
+five corners, except the three special cases, which come from `signoff sim signoff/bazvi.toml
+modes --corner C` at the same commit, one run for each corner.
+
+| Mode | PD | SEL1, SEL0 | Supply current | IOUT |
+|---|---|---|---|---|
+| Run | 0 | 0, 1 or 2 | 38.3 to 56.1 uA at full DAC code (46.0 at tt), 33.4 to 49.6 uA at z = 0 | the selected input's conversion |
+| Zero check | 0 | 3 | as Run | the converter's zero-scale error, with every sensor still connected |
+| Power-down | 1 | any | at most 2.7 nA | off: at most 0.25 nA into the ADC load |
+| Wake-up | falls to 0 | any | rises to the Run figure | swings before it settles; see below |
+
+In power-down the bias core, its start-up and the CTAT cell stop, every bias output rests at
+the rail that turns its load off, and the amplifier clamps the push-pull gates GP to VDD and GN
+to VSS, so both output arrays are off. The multiplexer's decoder is static CMOS and still
+follows SEL. X rests at VREF through the gain string.
+
+### Wake-up to the first valid sample
+
+1. Set SEL to the channel you will read. You may set it before or during power-down.
+2. Take PD low.
+3. Discard every ADC sample taken within 50 us of the PD edge (wake_up, at most 50 us at
+   every corner). IOUT is within 1 uA of its settled value 8.2 to 15.4 us after the edge in
+   the run: 15.4 us at ss_cold after a power-down held since power-up, and at most 13.6 us
+   over 10 mismatch samples at ss_cold after a 0.5 us pulse (wake_up_mismatch).
+4. Take the first sample after that. At 50 kHz it is the third.
+
+IOUT stays within 5 uA of zero for the first 6 to 14 us while the bias and the amplifier's
+gates charge, then overshoots as the loop closes. At ss_cold it swings to -144 uA at
+VIN0 = 1.0 V and to +93 uA at 2.0 V; over the five corners it reaches -182 and +123 uA, both
+at ss with low resistors. Your ADC input must tolerate that excursion for the length of the wake-up.
+
+![Wake-up](doc/wake.png)
+
+### Channel change to the first valid sample
+
+1. Change SEL right after a sample.
+2. Take the next sample no earlier than 10 us after the SEL edge (channel_switch, at most
+   10 us at every corner). IOUT is within 1 uA of its new value 2.0 to 3.2 us after the
+   edge in the run, so at 50 kHz the next sample, 20 us later, is valid.
+
+An unselected input couples into IOUT through its off
+switch: at most 8.5e-8 uA from two 25 kHz full-range sines (channel_crosstalk), at the
+simulator's floor. Each code's IOUT sits within 0.28 uA of its own input's ideal value at tt
+(channel_select).
+
+![Channel change](doc/channel.png)
+
+### Cases a SoC can get wrong
+
+The modes bench (`signoff sim signoff/bazvi.toml modes --corner C --samples 0 -j 1`, one run at each of the five corners at commit 48002bd) runs three pin sequences in one transient at the nominal codes
+(GT = 13, z = 0), with every pin edge 50 ns. IOUT levels are untrimmed, so they move with the
+corner's resistors.
+
+| Case | Sequence | What IOUT does, over the five corners |
+|---|---|---|
+| SEL changed during power-down | running on VIN0 = 1.0 V, PD high, SEL 0 to 1 (VIN1 = 2.0 V) 10 us later, PD low 10 us after that | wakes onto VIN1; dips at most 13 uA below zero (VIN0's value is -85 to -119 uA), then is within 1 uA of VIN1's value 8.9 to 14.4 us after the PD edge (ss_cold worst), overshooting it by at most 3.6 uA |
+| PD pulse shorter than the wake-up | PD high for 0.5 us, low for 3 us, high again for 0.5 us, then low | each PD rise powers the converter down again and the wake-up starts over; within 1 uA 8.5 to 13.7 us after the last PD fall (12.0 to 17.3 us after the first), at most 6.1 uA below zero on the way and 3.8 uA above its value |
+| SEL changed again before settling | SEL 0 to 1, then 1 to 2 (VIN2 = 1.5 V, both bits in one edge) 1 us later | follows the last code; it had moved from VIN0's value to between +9.6 and +58 uA toward VIN1's, and is within 1 uA of VIN2's value 0.71 to 1.03 us after the second edge |
+
+So count the wake-up's 50 us from the last PD fall, and the channel change's 10 us from the
+last SEL edge. SEL may change at any time in power-down.
 
 ## Trim
 
@@ -79,91 +147,111 @@ simulations of the same run (benches/model.py).
 
 <!-- results: begin, written by scripts/results.py -->
 
-Run: signoff run signoff/bazvi.toml -j 5 at commit 5d9b053 on 2026-12-25, 15 min 56 s, after signoff run signoff/bazvi_mirror.toml. Verdicts: bazvi.toml SIGNOFF PASS, bazvi_mirror.toml SIGNOFF PASS.
+Run: signoff run signoff/bazvi.toml -j 8 at commit 48002bd on 2026-12-25, 11 min 28 s, after signoff run signoff/bazvi_mirror.toml. Verdicts: bazvi.toml SIGNOFF PASS, bazvi_mirror.toml SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
 | full_scale | max 2 % | 1.13 % | tt temp=27 vdd=3.6 | schematic, extracted mirror | met |
-| zero_scale | max 2 uA | 0.0041838 uA | ff_hot temp=70 | schematic, extracted mirror | met |
-| inl | max 1 uA | 0.0066931 uA | ss_cold | schematic, extracted mirror | met |
-| settling | max 10 us | 2.8643 us | ff_rhigh | schematic, extracted mirror | met |
-| phase_margin | min 55 deg | 62.176 deg | ss_rlow | schematic, extracted mirror | met |
-| noise | max 50 nA | 5.1218 nA | ss_cold temp=70 | schematic, extracted mirror | met |
-| quiescent | max 60 uA | 45.448 uA | tt | schematic, extracted mirror | met |
-| full_scale_mismatch | max 2 % | 1.1801 % | tt temp=27 sample 2 | schematic, extracted mirror | met |
-| zero_scale_mismatch | max 2 uA | 0.35827 uA | tt temp=0 sample 8 | schematic, extracted mirror | met |
-| function_typical | max 4 uA | 1.6842 uA | tt | schematic, extracted mirror | met |
-| function | max 8 uA | 2.6609 uA | ss_cold | schematic, extracted mirror | met |
-| startup | max 50 us | 10.829 us | ss_cold | schematic, extracted mirror | met |
-| model_agreement | max 0.5 % | 0.0028714 % | ss_rlow | model against schematic, extracted mirror | met |
-| full_scale_temperature | max 3 % | 2.3733 % | tt temp=0 | schematic, extracted mirror | met (stretch) |
-| zero_drift | max 0.5 uA | 0.014032 uA | tt sample 6 | schematic, extracted mirror | met (stretch) |
-| zero_untrimmed | no limit | -0.00069613 uA | tt | schematic, extracted mirror | measured (stretch) |
-| zero_untrimmed_mean | no limit | 0.035575 uA | tt, mean of 20 samples | schematic, extracted mirror | measured (stretch) |
-| zero_untrimmed_sigma | no limit | 0.21425 uA | tt, sigma of 20 samples | schematic, extracted mirror | measured (stretch) |
+| zero_scale | max 2 uA | 0.0014623 uA | ff_hot temp=70 | schematic, extracted mirror | met |
+| inl | max 1 uA | 0.0068428 uA | ss_cold | schematic, extracted mirror | met |
+| settling | max 10 us | 3.1527 us | ff_rhigh | schematic, extracted mirror | met |
+| phase_margin | min 55 deg | 60.317 deg | ss_cold | schematic, extracted mirror | met |
+| noise | max 50 nA | 5.1064 nA | ss_cold temp=70 | schematic, extracted mirror | met |
+| quiescent | max 60 uA | 46.05 uA | tt | schematic, extracted mirror | met |
+| full_scale_mismatch | max 2 % | 1.3545 % | tt temp=27 sample 7 | schematic, extracted mirror | met |
+| zero_scale_mismatch | max 2 uA | 0.41566 uA | tt temp=70 sample 6 | schematic, extracted mirror | met |
+| function_typical | max 4 uA | 1.6945 uA | tt | schematic, extracted mirror | met |
+| function | max 8 uA | 2.4357 uA | ss_cold | schematic, extracted mirror | met |
+| startup | max 50 us | 15.702 us | ss_cold | schematic, extracted mirror | met |
+| wake_up | max 50 us | 15.393 us | ss_cold | schematic, extracted mirror | met |
+| model_agreement | max 0.5 % | 0.0028938 % | ss_rlow | model against schematic, extracted mirror | met |
+| full_scale_temperature | max 3 % | 2.3735 % | tt temp=0 | schematic, extracted mirror | met (stretch) |
+| zero_drift | max 0.5 uA | 0.031945 uA | tt sample 9 | schematic, extracted mirror | met (stretch) |
+| zero_untrimmed | no limit | -0.00075222 uA | tt | schematic, extracted mirror | measured (stretch) |
+| zero_untrimmed_mean | no limit | 0.02913 uA | tt, mean of 20 samples | schematic, extracted mirror | measured (stretch) |
+| zero_untrimmed_sigma | no limit | 0.29921 uA | tt, sigma of 20 samples | schematic, extracted mirror | measured (stretch) |
 | mirror_area | no limit | 47499 um2 | the bounding box of bazvi_mirror | layout | measured (stretch) |
-| zero_scale_dac_corners | max 2 uA | 0.42395 uA | ff_hot temp=27 sample 1 | schematic, extracted mirror | met |
-| tracking_25k | max 1 uA | 2.3539 uA | ss_cold | schematic, extracted mirror | missed (stretch) |
-| thd_25k | max -48 dB | -38.629 dB | ss_cold | schematic, extracted mirror | missed (stretch) |
-| inl_mismatch | max 1 uA | 0.21269 uA | ss_cold sample 10 | schematic, extracted mirror | met |
-| zero_scale_spread | max 2 uA | 0.39956 uA | ss_cold, 3sigma of 20 samples | schematic, extracted mirror | met |
-| phase_margin_hot_low_r | min 55 deg | 62.583 deg | ss_rlow temp=70 | schematic, extracted mirror | met |
-| settling_hot_low_r | max 10 us | 2.0102 us | ss_rlow temp=70 | schematic, extracted mirror | met |
-| full_scale_copy | max 2 % | 0.037771 % | ss_cold | extracted mirror alone | met |
+| zero_scale_dac_corners | max 2 uA | 0.26384 uA | ff_hot temp=27 sample 4 | schematic, extracted mirror | met |
+| tracking_25k | max 1 uA | 2.5122 uA | ff_rhigh | schematic, extracted mirror | missed (stretch) |
+| thd_25k | max -48 dB | -37.158 dB | ff_rhigh | schematic, extracted mirror | missed (stretch) |
+| inl_mismatch | max 1 uA | 0.15661 uA | ss_cold sample 7 | schematic, extracted mirror | met |
+| zero_scale_spread | max 2 uA | 0.56576 uA | ss_cold, 3sigma of 20 samples | schematic, extracted mirror | met |
+| phase_margin_hot_low_r | min 55 deg | 65.343 deg | ss_rlow temp=70 | schematic, extracted mirror | met |
+| settling_hot_low_r | max 10 us | 2.3075 us | ss_rlow temp=70 | schematic, extracted mirror | met |
+| quiescent_corners | max 60 uA | 56.123 uA | ss_rlow | schematic, extracted mirror | met |
+| amp_headroom | min 0.1 V | 0.12271 V | ff_rhigh | schematic, extracted mirror | met |
+| wake_up_mismatch | max 50 us | 13.602 us | ss_cold sample 2 | schematic, extracted mirror | met |
+| powerdown_current | max 1 uA | 0.0026603 uA | ff_hot | schematic, extracted mirror | met |
+| powerdown_output | max 0.39 uA | 0.00024566 uA | ss_cold | schematic, extracted mirror | met |
+| channel_switch | max 10 us | 3.1772 us | ff_rhigh | schematic, extracted mirror | met |
+| channel_crosstalk | max 0.39 uA | 8.4673e-08 uA | ff_hot | schematic, extracted mirror | met |
+| channel_select | max 2 uA | 0.27564 uA | tt | schematic, extracted mirror | met |
+| full_scale_copy | max 2 % | 0.037772 % | ss_cold | extracted mirror alone | met |
 
 The model against the transistors, from the model bench of the same run, at each corner's own temperature and supply; the gain errors are at the nominal codes (GT = 13, z = 0), the rest at the codes that the solver gave the transistors.
 
 | Corner | Gain error, upper half: model / transistors (%) | Gain error, lower half: model / transistors (%) | Agreement (%) | Trim codes GT, z | Full scale: model / transistors (%) | IOUT at 1.5 V: model / transistors (uA) |
 |---|---|---|---|---|---|---|
-| tt | -0.2749 / -0.2747 | -0.2644 / -0.2636 | 0.0008005 | 12, 0 | 1.118 / 1.119 | -0.001011 / -0.0007654 |
-| ss_cold | -10.57 / -10.57 | -10.56 / -10.56 | 0.001959 | 4, 0 | 2.216 / 2.216 | -0.0008394 / -0.0006975 |
-| ff_hot | 13.33 / 13.33 | 13.34 / 13.34 | 0.0003249 | 24, 0 | 1.773 / 1.772 | -0.004373 / -0.004184 |
-| ss_rlow | 19.15 / 19.15 | 19.17 / 19.17 | 0.002871 | 25, 0 | 2.026 / 2.027 | -0.0009294 / -0.000753 |
-| ff_rhigh | -14.97 / -14.97 | -14.96 / -14.96 | 0.002184 | 3, 0 | 1.297 / 1.295 | -0.001481 / -0.001342 |
+| tt | -0.2751 / -0.2749 | -0.2644 / -0.2636 | 0.0007965 | 12, 0 | 1.118 / 1.119 | -0.001052 / -0.0008223 |
+| ss_cold | -10.57 / -10.57 | -10.56 / -10.56 | 0.001921 | 4, 0 | 2.216 / 2.216 | -0.0009342 / -0.0008358 |
+| ff_hot | 13.33 / 13.33 | 13.34 / 13.34 | 0.0002617 | 24, 0 | 1.769 / 1.768 | -0.001658 / -0.001462 |
+| ss_rlow | 19.15 / 19.15 | 19.17 / 19.17 | 0.002894 | 25, 0 | 2.026 / 2.027 | -0.0009891 / -0.0008341 |
+| ff_rhigh | -14.97 / -14.97 | -14.96 / -14.96 | 0.002205 | 3, 0 | 1.297 / 1.296 | -0.001427 / -0.001272 |
 
 The model's own figures at the same codes, as model / transistors where the row holds the same figure at that corner in the same run: INL against inl, the full scale at 0 and 70 C against full_scale_temperature, the noise (GT = 0, z = +15, at the corner's own temperature) against noise, which runs at ss_cold alone, and the 25 kHz residue and THD against tracking_25k and thd_25k. zero_drift holds mismatch samples at tt, so the model's nominal drift stands alone, and no row runs at 10 or 5 kHz.
 
 | Corner | INL (uA) | Full scale at 0 C (%) | Full scale at 70 C (%) | Zero drift (uA) | Noise (nA) | 25 kHz residue (uA) | 25 kHz THD (dB) | 10 kHz residue (uA) | 5 kHz residue (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.003771 / 0.004456 | 2.372 / 2.373 | 1.168 / 1.168 | 0.0006428 | 5.568 | 1.652 / 1.552 | -41.03 / -41 | 0.6613 | 0.3316 |
-| ss_cold | 0.006065 / 0.006693 | 2.216 / 2.216 | 1.387 / 1.389 | 0.0003958 | 4.983 / 4.881 | 2.275 / 2.354 | -39.5 / -38.63 | 0.9116 | 0.4576 |
-| ff_hot | 0.002193 / 0.002847 | 1.677 / 1.678 | 1.773 / 1.772 | 0.003164 | 6.413 | 1.07 / 0.8166 | -43.01 / -44.55 | 0.427 | 0.2134 |
-| ss_rlow | 0.002916 / 0.003065 | 2.026 / 2.027 | 1.432 / 1.432 | 0.002939 | 6.004 | 1.441 / 1.097 | -42.06 / -43.55 | 0.5766 | 0.289 |
-| ff_rhigh | 0.007044 / 0.006235 | 2.309 / 2.312 | 1.297 / 1.295 | 0.0004743 | 5.274 | 1.853 / 2.036 | -39.91 / -38.7 | 0.7421 | 0.3726 |
+| tt | 0.003833 / 0.00452 | 2.372 / 2.373 | 1.168 / 1.168 | 0.0003593 | 5.567 | 1.667 / 1.563 | -40.96 / -40.93 | 0.6674 | 0.3348 |
+| ss_cold | 0.006124 / 0.006843 | 2.216 / 2.216 | 1.388 / 1.389 | 0.0002851 | 5.008 / 4.906 | 1.675 / 1.817 | -41.36 / -40.37 | 0.6716 | 0.3376 |
+| ff_hot | 0.001922 / 0.002539 | 1.677 / 1.678 | 1.769 / 1.768 | 0.0005161 | 6.357 | 1.704 / 1.289 | -40.23 / -41.66 | 0.6809 | 0.3406 |
+| ss_rlow | 0.002994 / 0.003118 | 2.026 / 2.027 | 1.428 / 1.429 | 0.0004591 | 6.016 | 1.31 / 0.9977 | -42.61 / -44.12 | 0.5244 | 0.2629 |
+| ff_rhigh | 0.006746 / 0.006278 | 2.309 / 2.313 | 1.297 / 1.296 | 0.0003323 | 5.257 | 2.411 / 2.512 | -38.24 / -37.16 | 0.9656 | 0.4844 |
 
 <!-- results: end -->
 
 The quiescent row holds the zero-scale DAC at full code (z = +15), whose 7.5 uA flows into the
-ADC load. At z = 0 the same bench reads 40.0 uA at tt. The row holds typical alone. Away from
-it the supply current follows the beta-multiplier bias, which runs up to 1.55 times its design
-value: at full code the bench reads 65.2 uA at ff_hot and 66.2 uA at ss with low resistors,
-70 C and 3.0 V (58.5 and 59.7 uA at z = 0), from `signoff sim signoff/bazvi.toml iq --corner
-ff_hot` and `--corner ss_rlow --at temp=70 --at vdd=3.0` at commit c0ecee7, whose circuits
-are those of the run above.
+ADC load; at z = 0 the same bench reads 40.5 uA at tt. quiescent_corners holds the same bench
+at every corner to the same 60 uA. The amplifier's bias and the push-pull idle come from a PTAT
+plus CTAT sum that goes as 1/R, so the supply current spans 38.3 uA (ff_rhigh) to 56.1 uA
+(ss_rlow) in the run, where a copy of the constant-gm core ran to 65.2 uA at ff_hot
+(doc/failures.rst, Bias).
 
 At 25 kHz the residue after fitting offset, gain and delay is missed at every corner against
 the 1 uA stretch row, and so is THD against -48 dB; the ADC that Bazvi feeds has an LSB of
 0.78 uA ("Voltage-to-current converter in CMOS technology for an analog/digital converter of a
 system on chip", section 4.1). The loop delays IOUT most through crossover, where each half's
-gm is that of its 0.75 uA idle current. The model, which takes that delay from the amplifier
-block's phase at 25 kHz at each input level, predicts 1.07 to 2.28 uA against the transistors'
-0.82 to 2.35 uA, within a third at every corner, and shows the residue falling in proportion to
-the input frequency.
-doc/failures.rst records four attempts and why the rest is out of reach at this idle current.
+gm is that of its idle current. The idle follows the 1/R bias, so the residue is worst with
+high resistors (2.51 uA and -37.2 dB at ff_rhigh) and best with low ones (1.00 uA and
+-44.1 dB at ss_rlow). The model, which takes that delay from the amplifier block's phase at
+25 kHz at each input level, predicts 1.31 to 2.41 uA against the transistors' 1.00 to
+2.51 uA, within a third at every corner, and shows the residue falling in proportion to the
+input frequency.
+doc/failures.rst records four attempts, why the rest is out of reach at this idle current,
+and what the 1/R bias cost here.
 
 The mirror's own configuration passes whole: `signoff run signoff/bazvi_mirror.toml` ends
 SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match of
 84 devices and 8 ports, and its planted layout fault caught by LVS. The mirror headroom bench
 (blk_mirror_margin, GT = 0 so 1.5 times full-scale current at the low sheet, IOUT held at 1.15
-and 2.15 V) keeps every signal device at least 0.112 V above VDSAT at the five corners and
+and 2.15 V) keeps every signal device at least 0.111 V above VDSAT at the five corners and
 their crossings (doc/crossings.rst).
 
 Only `SIGNOFF PASS` is signed off, and both runs end `SIGNOFF PASS`: every binding row is met,
-and both planted circuit faults (the start-up injector's gate on VDD, and the coupling
-capacitors wired from GP to X, which collapses the phase margin and turns the model's 25 kHz
-delay into a lead) are caught. Two stretch rows, which gate nothing, are missed: the 25 kHz
-residue and THD. They stand in `signoff/pending` with their figures, as does the bias window at
-the hot low-resistor crossing, which lies outside its record.
+and the three planted circuit faults are caught: the start-up injector's gate on VDD, the
+coupling capacitors wired from GP to X (which collapses the phase margin and turns the model's
+25 kHz delay into a lead), and the start-up's injection path left ungated in power-down, which
+powerdown_current catches. Two stretch rows, which gate nothing, are missed: the 25 kHz
+residue and THD. They stand in `signoff/pending` with their figures. So do the gain string and
+the DAC, whose locked capacitance-at-X rows wait for their layouts and are not run yet.
+
+`make crossings` runs each block's shortest bench, the power-down, multiplexer and amplifier
+headroom benches among them, at the crossings of supply and temperature with every corner's
+process and resistors: all 210 runs met every criterion (doc/crossings.rst). IB_AMP stays
+within 1.22 to 1.89 uA everywhere, 1.84 uA at ss with low resistors and 70 C, where the
+constant-gm copy read 2.33 uA. The amplifier's signal-path devices keep at least 0.104 V above
+VDSAT (ff_rhigh, 0 C, 3.0 V), the bias wakes within 10.6 us and the amplifier within 7.7 us of
+PD falling.
 
 ## Using it
 
@@ -196,7 +284,7 @@ it checks is missed.
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one subcircuit a file: `bazvi_bias`, `bazvi_amp`, `bazvi_mirror`, `bazvi_gain`, `bazvi_dac`, and the top cell `bazvi`; the mirror and gain netlists and the amplifier's class-AB reference units are written by `scripts/gen_mirror.py` and `scripts/gen_gain.py` (`make netlists`), the rest is hand-written |
+| `ip/` | one subcircuit a file: `bazvi_bias`, `bazvi_amp`, `bazvi_mirror`, `bazvi_gain`, `bazvi_dac`, `bazvi_mux`, and the top cell `bazvi`; the mirror and gain netlists and the amplifier's class-AB reference units are written by `scripts/gen_mirror.py` and `scripts/gen_gain.py` (`make netlists`), the rest is hand-written |
 | `layout/` | `bazvi_mirror.py`, the klayout.db script that draws the mirror from the same unit table |
 | `benches/` | one bench for each row; `trimmed.py` serves the rows that need a trimmed part, `model.py` fits the model from block runs and holds it against the transistors, `solver_check.py` serves `make solver-check` |
 | `benches/blocks/` | block benches, run with `signoff sim signoff/bazvi.toml blk_NAME --corner tt`; `mirror_copy.sp` serves the drawn mirror's row |
