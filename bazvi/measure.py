@@ -259,6 +259,20 @@ def recovery_time(time, signal, edge, band, final_span, settled_share=0.8):
     return max(0.0, float(done))
 
 
+def recovery_in_window(time, signal, edge, stop, band, final_span, lead=1e-6):
+    """recovery_time over the window from lead before the edge to stop, and the reason if it is a bound.
+
+    A signal that has not settled by stop gives the window after the edge, a lower bound, with NotStarted's
+    message as the reason; every other failure raises.
+    """
+    time, signal = _arrays(time, signal)
+    window = (time >= edge - lead) & (time <= stop)
+    try:
+        return recovery_time(time[window], signal[window], edge, band, final_span), None
+    except NotStarted as late:
+        return late.bound, str(late)
+
+
 def peak_deviation(time, signal, period, points=4096):
     """Largest |signal - mean| over the whole periods after the first, on a uniform grid."""
     time, signal = _arrays(time, signal)

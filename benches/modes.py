@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bazvi.bench import report  # noqa: E402
-from bazvi.measure import MeasureError, NotStarted, read_columns, recovery_time  # noqa: E402
+from bazvi.measure import MeasureError, read_columns, recovery_in_window  # noqa: E402
 
 # Match the deck's pin edges, by the start of each 50 ns edge
 EDGE = 50e-9
@@ -57,13 +57,11 @@ def settled_level(time, iout, stop, span):
 
 def settle(time, iout, edge, stop, span, label):
     """Time from the edge until IOUT stays within the band of its level at the window's end."""
-    window = (time >= edge - 1e-6) & (time <= stop)
-    try:
-        return recovery_time(time[window], iout[window], edge, BAND, span)
-    except NotStarted as late:
-        # Report a case that has not settled by the window's end by the window, a lower bound
+    settled, late = recovery_in_window(time, iout, edge, stop, BAND, span)
+    # Report a case that has not settled by the window's end by the window, a lower bound
+    if late:
         print(f"modes {label}: {late}; reporting the window as a lower bound", file=sys.stderr)
-        return late.bound
+    return settled
 
 
 def main():

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bazvi.bench import report  # noqa: E402
-from bazvi.measure import MeasureError, NotStarted, read_columns, recovery_time, worst  # noqa: E402
+from bazvi.measure import MeasureError, read_columns, recovery_in_window, worst  # noqa: E402
 
 # PD falls at these times; each window ends at the next PD edge or the record's end
 HELD_FALL, PULSE_RISE, PULSE_FALL, END = 15e-6, 85e-6, 85.55e-6, 160e-6
@@ -18,13 +18,11 @@ SETTLED_SPAN = 5e-6
 
 def wake_time(time, iout, start, stop, label):
     """Wake-up after the PD fall at start, within the window up to stop."""
-    window = (time >= start - 1e-6) & (time <= stop)
-    try:
-        return recovery_time(time[window], iout[window], start, BAND, SETTLED_SPAN)
-    except NotStarted as late:
-        # Report a converter that has not woken by the window's end by the window, a lower bound that fails
+    wake, late = recovery_in_window(time, iout, start, stop, BAND, SETTLED_SPAN)
+    # Report a converter that has not woken by the window's end by the window, a lower bound that fails
+    if late:
         print(f"wake {label}: {late}; reporting the window as a lower bound", file=sys.stderr)
-        return late.bound
+    return wake
 
 
 def main():

@@ -151,8 +151,7 @@ Modes
 -----
 
 Figures in this section come from the whole run named at the head of the results, at the five
-corners, except the cases at the end, which come from one ``signoff sim signoff/bazvi.toml
-modes --corner C --samples 0`` run at each corner, at the same commit.
+corners, except the cases at the end, which name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -311,8 +310,8 @@ Results
 The tables below are written by ``scripts/results.py`` from the reports of the named run; the
 README carries the same tables. A row's worst value is over the corners, temperatures, supplies
 and mismatch samples that it names, after one trim at 27 C and 3.3 V where it asks for one. In
-the "From" column, "schematic, extracted mirror" means the bias, amplifier, gain string and DAC
-from their schematics with junction areas and estimated wire loads, and the output mirror from
+the "From" column, "schematic, extracted mirror" means the multiplexer, bias, amplifier, gain
+string and DAC from their schematics with junction areas and estimated wire loads, and the output mirror from
 its extracted layout (capacitance only).
 
 .. results: begin, written by scripts/results.py

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from bazvi.measure import (MeasureError, NotStarted, full_scale_error, harmonic_distortion, inl, largest_change,
-                           peak_deviation, read_columns, recovery_time, settling_time, start_time, tracking_error,
+                           peak_deviation, read_columns, recovery_in_window, recovery_time, settling_time, start_time, tracking_error,
                            tracking_residue, worst)
 
 # Worst picks
@@ -383,6 +383,29 @@ def test_recovery_time_bounds_a_late_or_dead_signal():
         recovery_time(time, signal, 78e-6, 1e-6, 5e-6)
     with pytest.raises(MeasureError):
         recovery_time(time, np.full_like(time, math.nan), 10e-6, 1e-6, 5e-6)
+
+
+def test_recovery_in_window_cuts_the_record_at_both_ends():
+    # Two recoveries in one record: the window up to 40 us sees the first alone (tau 1 us, 4.6 us).
+    time, signal = exponential_recovery(-200e-6, -100e-6, 1e-6)
+    signal = signal + np.where(time >= 40e-6, 100e-6 * (1 - np.exp(-(time - 40e-6) / 2e-6)), 0.0)
+    first, late = recovery_in_window(time, signal, 10e-6, 40e-6, 1e-6, 5e-6)
+    assert late is None and first == pytest.approx(1e-6 * math.log(100), rel=2e-3)
+    # The second edge's window starts 1 us before it, so the first step is not in it (tau 2 us, 9.2 us)
+    second, late = recovery_in_window(time, signal, 40e-6, 80e-6, 1e-6, 5e-6)
+    assert late is None and second == pytest.approx(2e-6 * math.log(100), rel=2e-3)
+
+
+def test_recovery_in_window_gives_a_late_signal_as_a_bound():
+    # Still moving at the window's end: the window after the edge, with the reason
+    time, signal = exponential_recovery(0.0, 100e-6, 40e-6)
+    bound, late = recovery_in_window(time, signal, 10e-6, 60e-6, 1e-6, 5e-6)
+    assert bound == pytest.approx(50e-6) and "end of the window" in late
+    # A window that leaves no settled span is an error, not a bound
+    with pytest.raises(MeasureError):
+        recovery_in_window(time, signal, 10e-6, 12e-6, 1e-6, 5e-6)
+    with pytest.raises(MeasureError):
+        recovery_in_window(time, np.full_like(time, math.nan), 10e-6, 60e-6, 1e-6, 5e-6)
 
 
 def test_peak_deviation_of_a_sine():

@@ -49,8 +49,7 @@ capacitance is left at X and IOUT lags VIN by 0.1 to 0.3 us. The output mirror i
 ## Modes
 
 Figures in this section come from the whole run named at the head of the results tables, at the
-five corners, except the three special cases, which come from `signoff sim signoff/bazvi.toml
-modes --corner C` at the same commit, one run for each corner.
+five corners, except the cases at the end, which name their own runs.
 
 | Mode | PD | SEL1, SEL0 | Supply current | IOUT |
 |---|---|---|---|---|
@@ -77,7 +76,8 @@ follows SEL. X rests at VREF through the gain string.
 IOUT stays within 5 uA of zero for the first 6 to 14 us while the bias and the amplifier's
 gates charge, then overshoots as the loop closes. At ss_cold it swings to -144 uA at
 VIN0 = 1.0 V and to +93 uA at 2.0 V; over the five corners it reaches -182 and +123 uA, both
-at ss with low resistors. Your ADC input must tolerate that excursion for the length of the wake-up.
+at ss with low resistors. Your ADC input must tolerate that excursion for the length of the
+wake-up.
 
 ![Wake-up](doc/wake.png)
 
@@ -88,18 +88,18 @@ at ss with low resistors. Your ADC input must tolerate that excursion for the le
    10 us at every corner). IOUT is within 1 uA of its new value 2.0 to 3.2 us after the
    edge in the run, so at 50 kHz the next sample, 20 us later, is valid.
 
-An unselected input couples into IOUT through its off
-switch: at most 8.5e-8 uA from two 25 kHz full-range sines (channel_crosstalk), at the
-simulator's floor. Each code's IOUT sits within 0.28 uA of its own input's ideal value at tt
+An unselected input couples into IOUT through its off switch: at most 8.5e-8 uA from two
+25 kHz full-range sines (channel_crosstalk), at the simulator's floor. Each code's IOUT sits within 0.28 uA of its own input's ideal value at tt
 (channel_select).
 
 ![Channel change](doc/channel.png)
 
 ### Cases a SoC can get wrong
 
-The modes bench (`signoff sim signoff/bazvi.toml modes --corner C --samples 0 -j 1`, one run at each of the five corners at commit 48002bd) runs three pin sequences in one transient at the nominal codes
-(GT = 13, z = 0), with every pin edge 50 ns. IOUT levels are untrimmed, so they move with the
-corner's resistors.
+The modes bench (`signoff sim signoff/bazvi.toml modes --corner C --samples 0 -j 1`, one run
+at each of the five corners at commit 48002bd) runs three pin sequences in one transient at
+the nominal codes (GT = 13, z = 0), with every pin edge 50 ns. IOUT levels are untrimmed, so
+they move with the corner's resistors.
 
 | Case | Sequence | What IOUT does, over the five corners |
 |---|---|---|
@@ -138,8 +138,8 @@ The figures below come from one whole sign-off run, named at the head of the tab
 `make layout`: `signoff run` on both configurations, at every corner (tt, ss_cold, ff_hot,
 ss_rlow, ff_rhigh) and over the temperatures, supplies and mismatch samples that each row
 names, after one trim at 27 C and 3.3 V where the row asks for it. The output mirror is
-simulated from its extracted layout (capacitance only) and the bias, amplifier, gain string and
-DAC from their schematics with junction areas and estimated wire loads; "schematic, extracted
+simulated from its extracted layout (capacitance only) and the multiplexer, bias, amplifier,
+gain string and DAC from their schematics with junction areas and estimated wire loads; "schematic, extracted
 mirror" in the table means that mix. `scripts/results.py` writes the tables here and in
 [doc/datasheet.rst](doc/datasheet.rst) from the run's reports, so both carry the same figures
 and the same run. The model rows come from `bazvi/model.py`, fitted at each corner from block
@@ -276,9 +276,10 @@ pytest, klayout and matplotlib (`requirements.txt`; matplotlib serves `make plot
 
 `.ci/run` installs what the checks use, runs `make test`, draws the mirror, runs `signoff run`
 whole on each configuration in `signoff/` (`bazvi.toml` and `bazvi_mirror.toml`), and prints
-`signoff/pending`. The crossings, mismatch, solver and yield records take minutes to tens of
-minutes, so they stay out of CI; each records its commit and its run time, and fails when what
-it checks is missed.
+`signoff/pending`. The converter's whole run named above took 11 min 28 s with `-j 8`, its
+three planted faults included. The crossings, mismatch, solver and yield records take minutes
+to tens of minutes, so they stay out of CI; each records its commit and its run time, and
+fails when what it checks is missed.
 
 ## Layout of the project
 
