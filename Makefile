@@ -50,11 +50,11 @@ layout-png: layout
 .PHONY: crossings mismatch solver-check yield plots results
 
 # Run the block benches at the crossings and record them in doc/crossings.rst
-crossings:
+crossings: layout
 	$(PYTHON) scripts/crossings.py
 
 # Run the mismatch rows over 50 samples at ss_cold and ff_hot and record them in doc/mismatch.rst
-mismatch:
+mismatch: layout
 	$(PYTHON) scripts/mismatch.py
 
 # Check the trim solver against the transistors at tt, ss_cold and ff_hot and record it in doc/solver.rst
