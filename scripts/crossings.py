@@ -427,6 +427,33 @@ def outcome(run):
     return "crashed" if run.fault else f"fails {missed}" if missed else "works"
 
 
+def bias_hot_low_r(runs):
+    """Where IB_AMP stands at ss with low resistors and 70 C, the crossing that signoff/pending once held open."""
+    criterion = next(one for one in CRITERIA if one.bench == "blk_bias" and one.figures == ("i_amp_ua",))
+    mine = [run for run in runs if run.bench == "blk_bias" and not run.fault]
+    hot = [run for run in mine if run.corner == "ss_rlow" and run.temp == 70]
+    values = [(run, run.figures.get("i_amp_ua")) for run in mine]
+    values = [(run, value) for run, value in values if isinstance(value, tuple)]
+    lines = ["IB_AMP at slow devices, low resistors and 70 C", "-----------------------------------------------", ""]
+    if not hot or not values:
+        return lines + ["blk_bias printed no IB_AMP at ss_rlow and 70 C in this record, so it cannot say where this "
+                        "crossing stands.", ""]
+    words = "; ".join(f"{value_words(run.figures.get('i_amp_ua'))} uA at {point_name(run)}" for run in hot)
+    least = min(values, key=lambda pair: pair[1][0])
+    most = max(values, key=lambda pair: pair[1][1])
+    within = all(isinstance(run.figures.get("i_amp_ua"), tuple) and criterion.holds(run.figures["i_amp_ua"]) for run in hot)
+    pending = (ROOT / "signoff/pending").read_text() if (ROOT / "signoff/pending").is_file() else ""
+    listed = any(line.split()[:1] == ["crossing_bias_hot_low_r"] for line in pending.splitlines())
+    return lines + [
+        "The make crossings record at c0ecee7 read IB_AMP at 2.33 uA at ss with low resistors and 70 C, above the "
+        f"{criterion.words()} window, and signoff/pending held that crossing open as ``crossing_bias_hot_low_r``. "
+        f"In this record blk_bias prints {words}, "
+        + ("inside the window. " if within else "outside the window. ")
+        + f"Over every blk_bias run here IB_AMP spans {least[1][0]:.3g} uA ({point_name(least[0])}) to "
+        f"{most[1][1]:.3g} uA ({point_name(most[0])}). signoff/pending "
+        + ("still lists" if listed else "no longer lists") + " ``crossing_bias_hot_low_r``.", ""]
+
+
 def write_record(runs, corners, command, seconds, jobs, start):
     end = provenance(OUTPUT)
     crossed = [run for run in runs if not run.held]
@@ -458,6 +485,9 @@ def write_record(runs, corners, command, seconds, jobs, start):
         mine = {run.bench: run for run in runs if (run.corner, run.temp, run.vdd, run.held) == point}
         rows.append([point_name(next(iter(mine.values()))), *[outcome(mine[bench]) for bench in BENCHES]])
     lines += list_table("Outcome of each bench at each point", header, rows)
+
+    # State the bias at slow devices, low resistors and 70 C
+    lines += bias_hot_low_r(runs)
 
     # List the failures
     if failures or stale:

@@ -217,3 +217,26 @@ def test_record_says_when_the_circuit_moved():
     moved = crossings.provenance_words("make crossings", "scripts/crossings.py", start, start | {"digest": "2", "commit": "b" * 40})
     assert "changed while it ran" in moved and "b" * 40 in moved
     assert "uncommitted changes" in crossings.provenance_words("x", "y", start | {"dirty": True}, start | {"dirty": True})
+
+
+# IB_AMP at the hot low-resistor crossing
+
+def bias_run(corner, temp, vdd, value, held=False):
+    return crossings.Run("blk_bias", corner, temp, vdd, figures={"i_amp_ua": (value, value)}, held=held)
+
+
+def test_bias_hot_low_r_inside_window():
+    runs = [bias_run("ss_rlow", 70, 3.0, 1.84), bias_run("ss_rlow", 70, 3.6, 1.80), bias_run("ss_cold", 0, 3.0, 1.22, True)]
+    text = " ".join(crossings.bias_hot_low_r(runs))
+    assert "1.84 uA at ss_rlow 70 C 3.0 V" in text and "inside the window" in text
+    assert "1.22 uA (ss_cold 0 C 3.0 V (held))" in text and "1.84 uA (ss_rlow 70 C 3.0 V)" in text
+
+
+def test_bias_hot_low_r_outside_window():
+    text = " ".join(crossings.bias_hot_low_r([bias_run("ss_rlow", 70, 3.0, 2.33)]))
+    assert "outside the window" in text
+
+
+def test_bias_hot_low_r_without_figure():
+    run = crossings.Run("blk_bias", "ss_rlow", 70, 3.0, fault="ngspice: singular matrix")
+    assert "cannot say" in " ".join(crossings.bias_hot_low_r([run]))
