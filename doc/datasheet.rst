@@ -731,8 +731,8 @@ Mismatch
 Crossings of the ranges
     ``make crossings`` runs each block's shortest bench at the crossings of supply and
     temperature with every corner's process and resistors, the power-down, multiplexer and
-    amplifier headroom benches among them (doc/crossings.rst). All 210 runs met every
-    criterion. IB_AMP stays within 1.22 to 1.89 uA, the amplifier's signal-path devices keep
+    amplifier headroom benches among them (doc/crossings.rst). All 210 runs at 3e8be9f met
+    every criterion. IB_AMP stays within 1.22 to 1.89 uA, the amplifier's signal-path devices keep
     at least 0.104 V above VDSAT (ff_rhigh, 0 C, 3.0 V) and the mirror's at least 0.111 V, and
     after PD falls the bias is back within 10.6 us and the amplifier's loop within 7.7 us. The
     rows phase_margin_hot_low_r and settling_hot_low_r hold the converter at ss with low

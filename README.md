@@ -247,9 +247,9 @@ the DAC, whose locked capacitance-at-X rows wait for their layouts and are not r
 
 `make crossings` runs each block's shortest bench, the power-down, multiplexer and amplifier
 headroom benches among them, at the crossings of supply and temperature with every corner's
-process and resistors: all 210 runs met every criterion (doc/crossings.rst). IB_AMP stays
-within 1.22 to 1.89 uA everywhere, 1.84 uA at ss with low resistors and 70 C, where the
-constant-gm copy read 2.33 uA. The amplifier's signal-path devices keep at least 0.104 V above
+process and resistors: all 210 runs of `make crossings` at 3e8be9f met every criterion
+(doc/crossings.rst). IB_AMP stays within 1.22 to 1.89 uA everywhere, 1.84 uA at ss with
+low resistors and 70 C, where the constant-gm copy read 2.33 uA. The amplifier's signal-path devices keep at least 0.104 V above
 VDSAT (ff_rhigh, 0 C, 3.0 V), the bias wakes within 10.6 us and the amplifier within 7.7 us of
 PD falling.
 
