@@ -35,17 +35,28 @@ blocks:
 netlists:
 	$(PYTHON) scripts/gen_mirror.py ip/bazvi_mirror.sp
 	$(PYTHON) scripts/gen_gain.py ip/bazvi_gain.sp
+	$(PYTHON) scripts/gen_dac.py ip/bazvi_dac.sp
 
-# Draw the output mirror with the first of $PYTHON_EXE and python3 that has KLayout's module
+# Draw the drawn blocks with the first of $PYTHON_EXE and python3 that has KLayout's module
 LAYOUT_PYTHON := $(firstword $(foreach python,$(PYTHON_EXE) python3,$(shell $(python) -c 'import klayout.db' 2>/dev/null && echo $(python))))
-.PHONY: layout layout-png
-layout:
-	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with the klayout module: set PYTHON_EXE"; exit 1; }
-	$(LAYOUT_PYTHON) layout/bazvi_mirror.py build/layout/bazvi_mirror.gds
+.PHONY: layout layout-mirror layout-gain layout-dac layout-png
+layout: layout-mirror layout-gain layout-dac
 
-# Picture the drawn mirror for the documents
+# Draw one block into build/layout/
+layout-mirror layout-gain layout-dac: layout-%:
+	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with the klayout module: set PYTHON_EXE"; exit 1; }
+	$(LAYOUT_PYTHON) layout/bazvi_$*.py build/layout/bazvi_$*.gds
+
+# Print each block's drawn box or estimated area
+.PHONY: area
+area: layout
+	$(LAYOUT_PYTHON) scripts/area.py
+
+# Picture each drawn block for the documents
 layout-png: layout
-	klayout -zz -r scripts/render_layout.py
+	for block in mirror gain dac; do \
+		klayout -zz -r scripts/render_layout.py -rd gds=build/layout/bazvi_$$block.gds -rd png=doc/$${block}_layout.png || exit 1; \
+	done
 
 .PHONY: crossings mismatch solver-check yield plots results
 

@@ -11,9 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "layout"))
 from gen_mirror import COPIES, DIFFUSION, HALVES, UNITS  # noqa: E402
-from parts import (DIFF_GAP, GRID, HEAD_BUS, HEAD_PAD, HVI_ENC, HVNTM_ENC, IMPLANT_ENC,  # noqa: E402
+from parts import (DIFF_GAP, GRID, HEAD_BUS, HEAD_PAD, HVNTM_ENC, IMPLANT_ENC,  # noqa: E402
                    LAYERS, LU_REACH, NWELL_ENC, TAP_GAP, TAP_W, VIA, VIA2, VIA2_ENC, VIA2_SPACE,
-                   VIA_ENC, VIA_SPACE, ENDCAP, Canvas, Unit, draw_mos, draw_tap, nm, snap)
+                   VIA_ENC, VIA_SPACE, ENDCAP, Canvas, Unit, cover_thick_oxide, draw_mos, draw_tap, nm,
+                   snap, write_gds)
 
 CELL = "bazvi_mirror"
 PORTS = "VDD VSS GP GN X IOUT VCP VCN".split()
@@ -260,22 +261,13 @@ def build():
                 cv.label(net, x, y)
 
     # Cover every device whole with the thick-oxide marker
-    cv.sign = 1
-    bbox = top.bbox()
-    nwell = db.Region(top.begin_shapes_rec(cv.index["nwell"])).bbox()
-    hvi = bbox.enlarged(HVI_ENC, HVI_ENC) + nwell
-    cv.box("hvi", hvi.left, hvi.bottom, hvi.right, hvi.top)
+    cover_thick_oxide(cv, top)
     return layout
 
 
 def main(argv):
     # Write the GDS where signoff/bazvi_mirror.toml reads it, unless told otherwise
-    out = Path(argv[1]) if len(argv) > 1 else ROOT / "build/layout/bazvi_mirror.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout = build()
-    layout.write(str(out))
-    box = layout.top_cell().dbbox()
-    print(f"wrote {out}: {box.width():.2f} x {box.height():.2f} um, {len(devices())} devices")
+    write_gds(argv, ROOT / "build/layout/bazvi_mirror.gds", build, len(devices()))
 
 
 if __name__ == "__main__":

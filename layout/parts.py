@@ -163,3 +163,23 @@ def via_stack(cv, x1, y1, x2, y2, bottom, top):
     for metal in metals[start:end]:
         layer, size, space, enc = cut[metal]
         cv.cuts(layer, x1 + enc, y1 + enc, x2 - enc, y2 - enc, size, space)
+
+
+def cover_thick_oxide(cv, cell):
+    """Cover every device whole with the thick-oxide marker, past the n-wells too."""
+    cv.sign = 1
+    bbox = cell.bbox()
+    nwell = db.Region(cell.begin_shapes_rec(cv.index["nwell"])).bbox()
+    hvi = bbox.enlarged(HVI_ENC, HVI_ENC) + nwell
+    cv.box("hvi", hvi.left, hvi.bottom, hvi.right, hvi.top)
+
+
+def write_gds(argv, default, build, count):
+    """Write the block that build() draws to argv[1], or to default, and say its size."""
+    from pathlib import Path
+    out = Path(argv[1]) if len(argv) > 1 else default
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout = build()
+    layout.write(str(out))
+    box = layout.top_cell().dbbox()
+    print(f"wrote {out}: {box.width():.2f} x {box.height():.2f} um, {count} devices")

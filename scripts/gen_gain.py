@@ -4,16 +4,22 @@
 import sys
 from pathlib import Path
 
-STRIP = "sky130_fd_pr__res_high_po w=1.41"
-UNIT_L = 4.865
-BASE_L = 34.37
-BASE_STRIPS = 10
-SEGMENT_BITS = 5
-FINGERS = 18
-SWITCH = "sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.90 as=2.90 pd=20.58 ps=20.58"
-DRIVER_P = "sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58"
-DRIVER_N = "sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58"
-WIRE_FF = {"base": 2, "unit": 1, "switch": 10, "gate": 8}
+# Device sizes with their reasons; layout/bazvi_gain.py draws from the same table
+DEVICES = {
+    "unit": dict(model="sky130_fd_pr__res_high_po", w=1.41, l=4.865,
+                 why="R_U = 1.4 kohm, head included; 1.41 um against the width corner"),
+    "base": dict(model="sky130_fd_pr__res_high_po", w=1.41, l=34.37,
+                 why="8.2 kohm; ten of them, so that R(13) = 100.2 kohm with two switches closed"),
+    "switch": dict(model="sky130_fd_pr__nfet_05v0_nvt", w=10, l=0.9,
+                   why="native, so overdrive is left at 1.75 V and 3.0 V; Ron at most 52 ohm, R_U/23, "
+                       "hot at 3.0 V with the low sheet"),
+    "driver_p": dict(model="sky130_fd_pr__pfet_g5v0d10v5", w=1, l=0.5, why="static gate drive only, minimum size"),
+    "driver_n": dict(model="sky130_fd_pr__nfet_g5v0d10v5", w=1, l=0.5, why="static gate drive only, minimum size"),
+}
+BASE_STRIPS = 10       # R_BASE at the X end
+SEGMENT_BITS = 5       # segments of 16, 8, 4, 2 and 1 unit strips
+FINGERS = 18           # switch fingers in parallel per segment
+DIFFUSION = 0.29       # contacted source or drain length: licon.11 0.055 + contact 0.17 + licon.5c 0.06
 
 HEADER = """\
 * bazvi_gain: trimmed res_high_po string, X to REF
@@ -22,11 +28,27 @@ HEADER = """\
 * and 1 R_U at the REF end. A low GT pin shorts its segment.
 
 .subckt bazvi_gain X REF GT0 GT1 GT2 GT3 GT4 VDD VSS
-* unit strip w=1.41 l=4.865: R_U = 1.4 kohm, head included; 1.41 um against the width corner
-* base strip w=1.41 l=34.37: 8.2 kohm; ten of them, so that R(13) = 100.2 kohm with two switches closed
-* switch 18 x nfet_05v0_nvt w=10 l=0.9: native, so overdrive is left at 1.75 V and 3.0 V; Ron at most 52 ohm, R_U/23, hot at 3.0 V with the low sheet
-* driver w=1 l=0.5: static gate drive only, minimum size
 """
+
+
+def size(kind):
+    """A device's model and size as the netlist writes them, junctions included for a MOS."""
+    d = DEVICES[kind]
+    text = f"{d['model']} w={d['w']:g} l={d['l']:g}"
+    if "fet" in d["model"]:
+        area, perimeter = d["w"] * DIFFUSION, 2 * (d["w"] + DIFFUSION)
+        text += f" ad={area:.2f} as={area:.2f} pd={perimeter:.2f} ps={perimeter:.2f}"
+    return text
+
+
+def reasons():
+    """One comment line for each size, with its reason."""
+    d = DEVICES
+    return [f"* unit strip w={d['unit']['w']:g} l={d['unit']['l']:g}: {d['unit']['why']}",
+            f"* base strip w={d['base']['w']:g} l={d['base']['l']:g}: {d['base']['why']}",
+            f"* switch {FINGERS} x {d['switch']['model'].split('__')[1]} w={d['switch']['w']:g} "
+            f"l={d['switch']['l']:g}: {d['switch']['why']}",
+            f"* driver w={d['driver_p']['w']:g} l={d['driver_p']['l']:g}: {d['driver_p']['why']}"]
 
 
 def segment_end(bit):
@@ -35,17 +57,14 @@ def segment_end(bit):
 
 
 def netlist():
-    lines = [HEADER]
-    loads = []
+    lines = [HEADER + "\n".join(reasons()) + "\n"]
 
     # Write the base strips
     lines.append("* Build R_BASE from ten base strips, X end")
     for index in range(1, BASE_STRIPS + 1):
         start = "X" if index == 1 else f"rb{index - 1}"
         end = f"n{SEGMENT_BITS}" if index == BASE_STRIPS else f"rb{index}"
-        lines.append(f"XRB{index} {start} {end} VSS {STRIP} l={BASE_L}")
-        if index < BASE_STRIPS:
-            loads.append((f"rb{index}", WIRE_FF["base"]))
+        lines.append(f"XRB{index} {start} {end} VSS {size('base')}")
 
     # Write the segments, largest first from the X side
     for bit in reversed(range(SEGMENT_BITS)):
@@ -54,24 +73,21 @@ def netlist():
         for index in range(1, count + 1):
             start = f"n{bit + 1}" if index == 1 else f"s{bit}_{index - 1}"
             end = segment_end(bit) if index == count else f"s{bit}_{index}"
-            lines.append(f"XRS{bit}_{index} {start} {end} VSS {STRIP} l={UNIT_L}")
-            if index < count:
-                loads.append((f"s{bit}_{index}", WIRE_FF["unit"]))
+            lines.append(f"XRS{bit}_{index} {start} {end} VSS {size('unit')}")
 
     # Write the switches
     for bit in reversed(range(SEGMENT_BITS)):
         lines += ["", f"* Short segment {bit} when GT{bit} is low, {FINGERS} fingers in parallel"]
-        lines += [f"XS{bit}_{finger} n{bit + 1} g{bit} {segment_end(bit)} VSS {SWITCH}" for finger in range(1, FINGERS + 1)]
+        lines += [f"XS{bit}_{finger} n{bit + 1} g{bit} {segment_end(bit)} VSS {size('switch')}"
+                  for finger in range(1, FINGERS + 1)]
 
     # Write the gate drivers
     lines += ["", "* Drive switch gates, GT inverted"]
     for bit in range(SEGMENT_BITS):
-        lines += [f"XDP{bit} g{bit} GT{bit} VDD VDD {DRIVER_P}", f"XDN{bit} g{bit} GT{bit} VSS VSS {DRIVER_N}"]
+        lines += [f"XDP{bit} g{bit} GT{bit} VDD VDD {size('driver_p')}",
+                  f"XDN{bit} g{bit} GT{bit} VSS VSS {size('driver_n')}"]
 
-    # Add wire loads
-    loads += [(f"n{bit}", WIRE_FF["switch"]) for bit in range(1, SEGMENT_BITS + 1)]
-    loads += [(f"g{bit}", WIRE_FF["gate"]) for bit in range(SEGMENT_BITS)]
-    lines += ["", "* Estimated wire loads"] + [f"Cw_{net} {net} VSS {femto}f" for net, femto in loads]
+    # The drawn layout carries the wiring, so the schematic has no wire loads.
     lines += ["", ".ends bazvi_gain", ""]
     return "\n".join(lines)
 

@@ -2,7 +2,7 @@
 """Results tables from a whole sign-off run
 
 Writes the results tables of README.md and doc/datasheet.rst from the reports that `signoff run`
-leaves in build/signoff/bazvi and build/signoff/bazvi_mirror, so that both documents carry the same
+leaves in build/signoff/ for the converter and each drawn block, so that both documents carry the same
 figures and name the same run. Each table sits between marker comments; the text outside them is
 hand-written. The run is named by --run, since a report does not record its commit.
 
@@ -17,7 +17,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("bazvi", "bazvi_mirror")
+CONFIGS = ("bazvi", "bazvi_mirror", "bazvi_gain", "bazvi_dac")
+# What each drawn block's own configuration simulates
+ALONE = {"bazvi_mirror": "extracted mirror alone", "bazvi_gain": "extracted gain string alone",
+         "bazvi_dac": "extracted DAC alone"}
+# What the converter's rows simulate
+CONVERTER = "schematics, extracted mirror, gain string and DAC"
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_rlow", "ff_rhigh")
 README_MARKS = ("<!-- results: begin, written by scripts/results.py -->", "<!-- results: end -->")
 DATASHEET_MARKS = (".. results: begin, written by scripts/results.py", ".. results: end")
@@ -107,9 +112,9 @@ def rows_of(folder):
         unit = row["Unit"]
         limit = f"{limit} {unit}" if limit != "no limit" else limit
         worst = f"{row['Worst']} {unit}" if row["Worst"] else "no figure"
-        source = {"schematic": "schematic, extracted mirror"}.get(source, source) if source else "layout"
+        source = {"schematic": CONVERTER}.get(source, source) if source else "layout"
         if name == "model_agreement":
-            source = "model against schematic, extracted mirror"
+            source = f"model against {CONVERTER}"
         rows.append((name, limit, worst, row["Where"] or "-", source,
                      word + (" (stretch)" if stretch else "")))
     return report["verdict"], rows
@@ -203,17 +208,20 @@ def main(arguments):
     try:
         build = Path(options.build)
         verdict, rows = rows_of(build / "bazvi")
-        mirror_verdict, mirror_rows = rows_of(build / "bazvi_mirror")
+        blocks = {config: rows_of(build / config) for config in ALONE}
         figures = model_figures(build / "bazvi")
         values = read_values(build / "bazvi")
     except ResultsError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
     header = ["Row", "Limit", "Worst", "Where", "From", "Status"]
-    all_rows = [list(row) for row in rows] + [[*row[:4], "extracted mirror alone", row[5]] for row in mirror_rows]
+    all_rows = [list(row) for row in rows]
+    for config, (_, block_rows) in blocks.items():
+        all_rows += [[*row[:4], ALONE[config], row[5]] for row in block_rows]
     (agree_header, agree), (only_header, only) = model_tables(figures, values)
-    intro = (f"Run: {options.run}. Verdicts: bazvi.toml SIGNOFF {verdict}, bazvi_mirror.toml SIGNOFF "
-             f"{mirror_verdict}.")
+    verdicts = [f"bazvi.toml SIGNOFF {verdict}"] + [f"{config}.toml SIGNOFF {block_verdict}"
+                                                    for config, (block_verdict, _) in blocks.items()]
+    intro = f"Run: {options.run}. Verdicts: {', '.join(verdicts)}."
     model_intro = ("The model against the transistors, from the model bench of the same run, at each corner's "
                    "own temperature and supply; the gain errors are at the nominal codes (GT = 13, z = 0), the rest at "
                    "the codes that the solver gave the transistors.")

@@ -97,6 +97,12 @@ NOT_EVALUATED = {
     "channel_crosstalk": "the model has no multiplexer",
     "channel_select": "the model has no multiplexer",
     "amp_headroom": "the model holds no device operating points",
+    "gain_trim_dnl": "the draws move the string's segment terms, but the record judges the trimmed transfer, not "
+                     "each step; the row holds the steps of the extracted string",
+    "zero_trim_dnl": "the draws move only the DAC's scale, which leaves its steps in proportion; the row holds the "
+                     "steps of the extracted DAC",
+    "gain_area": "as mirror_area",
+    "dac_area": "as mirror_area",
 }
 
 

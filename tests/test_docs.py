@@ -58,7 +58,7 @@ def test_readme_and_datasheet_carry_the_same_tables_and_run():
 
 def test_every_locked_row_is_in_the_tables():
     rows = {row[0] for row in markdown_tables(between(ROOT / "README.md", results.README_MARKS))[0][1:]}
-    for limits in ("bazvi", "bazvi_mirror"):
+    for limits in results.CONFIGS:
         text = (ROOT / "signoff" / f"{limits}.limits.toml").read_text()
         for name in re.findall(r'(?ms)^\[\[spec\]\]\s*\nname = "(\w+)"', text):
             assert name in rows, f"row {name} is missing from the results table"

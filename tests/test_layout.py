@@ -1,30 +1,15 @@
 """Mirror layout tests"""
 
-import importlib.util
 import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+import layouts
+from layouts import netlist_devices
 
 
 def load_layout():
-    spec = importlib.util.spec_from_file_location("bazvi_mirror_layout", ROOT / "layout" / "bazvi_mirror.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def netlist_devices(text):
-    """Each transistor of a netlist as (name, drain, gate, source, bulk, model, w, l)."""
-    devices = set()
-    for line in text.splitlines():
-        if line.startswith("X"):
-            name, d, g, s, b, model, *params = line.split()
-            size = dict(p.split("=") for p in params)
-            devices.add((name[1:], d, g, s, b, model, float(size["w"]), float(size["l"])))
-    return devices
+    return layouts.load_layout("mirror")
 
 
 def planned_devices(layout):

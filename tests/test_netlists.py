@@ -26,7 +26,7 @@ def load_script(name):
     return module
 
 
-@pytest.mark.parametrize("script, target", [("gen_mirror", "bazvi_mirror"), ("gen_gain", "bazvi_gain")])
+@pytest.mark.parametrize("script, target", [("gen_mirror", "bazvi_mirror"), ("gen_gain", "bazvi_gain"), ("gen_dac", "bazvi_dac")])
 def test_generated_netlist_is_current(script, target):
     print(f"regenerating {target} with scripts/{script}.py")
     assert load_script(script).netlist() == (ROOT / "ip" / f"{target}.sp").read_text()
