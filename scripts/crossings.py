@@ -49,15 +49,15 @@ CROSSINGS = [
 ]
 
 # Benches, the shortest that holds each block's criteria, and whether each runs on the schematics
-# The margin bench reads device operating points by name, which an extracted netlist renumbers.
-# Extraction adds capacitance only, so the schematic's DC margins stand for the drawn mirror's.
+# The margin benches and the gain bench read devices by name, which an extracted netlist renumbers.
+# Extraction adds capacitance only, so the schematic's DC figures stand for the drawn blocks'.
 BENCHES = {
     "blk_mirror_margin": ("bazvi_mirror", "prints the headroom of every device in both halves", True),
     "blk_bias": ("bazvi_bias", "the settled currents and cascode biases", False),
     "blk_bias_startup": ("bazvi_bias", "the start-up from 10 us and 1 ms supply ramps", False),
     "blk_amp": ("bazvi_amp", "idle current and offset, shorter than blk_amp_loop", False),
     "blk_dac": ("bazvi_dac", "every zero-scale code at three voltages of X", False),
-    "blk_gain": ("bazvi_gain", "R(GT) at every code and the switch Ron, shorter than blk_gain_noise", False),
+    "blk_gain": ("bazvi_gain", "R(GT) at every code and the switch Ron, shorter than blk_gain_noise", True),
     "blk_mux": ("bazvi_mux", "every select code at two input levels, with the closed switch's Ron", False),
     "blk_bias_pd": ("bazvi_bias", "the power-down current and outputs, and the wake-up after a held and a short power-down",
                     False),

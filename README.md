@@ -88,7 +88,7 @@ wake-up.
    10 us at every corner). IOUT is within 1 uA of its new value 2.0 to 3.2 us after the
    edge in the run, so at 50 kHz the next sample, 20 us later, is valid.
 
-An unselected input couples into IOUT through its off switch: at most 8.5e-8 uA from two
+An unselected input couples into IOUT through its off switch: at most 7.3e-8 uA from two
 25 kHz full-range sines (channel_crosstalk), at the simulator's floor. Each code's IOUT sits within 0.28 uA of its own input's ideal value at tt
 (channel_select).
 
@@ -147,52 +147,58 @@ simulations of the same run (benches/model.py).
 
 <!-- results: begin, written by scripts/results.py -->
 
-Run: signoff run signoff/bazvi.toml -j 8 at commit 48002bd on 2026-12-25, 11 min 28 s, after signoff run signoff/bazvi_mirror.toml. Verdicts: bazvi.toml SIGNOFF PASS, bazvi_mirror.toml SIGNOFF PASS.
+Run: signoff run signoff/bazvi.toml -j 8 at commit bd25c59 on 2026-12-25, 10 min 15 s. Verdicts: bazvi.toml SIGNOFF PASS, bazvi_mirror.toml SIGNOFF PASS, bazvi_gain.toml SIGNOFF PASS, bazvi_dac.toml SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| full_scale | max 2 % | 1.13 % | tt temp=27 vdd=3.6 | schematic, extracted mirror | met |
-| zero_scale | max 2 uA | 0.0014623 uA | ff_hot temp=70 | schematic, extracted mirror | met |
-| inl | max 1 uA | 0.0068428 uA | ss_cold | schematic, extracted mirror | met |
-| settling | max 10 us | 3.1527 us | ff_rhigh | schematic, extracted mirror | met |
-| phase_margin | min 55 deg | 60.317 deg | ss_cold | schematic, extracted mirror | met |
-| noise | max 50 nA | 5.1064 nA | ss_cold temp=70 | schematic, extracted mirror | met |
-| quiescent | max 60 uA | 46.05 uA | tt | schematic, extracted mirror | met |
-| full_scale_mismatch | max 2 % | 1.3545 % | tt temp=27 sample 7 | schematic, extracted mirror | met |
-| zero_scale_mismatch | max 2 uA | 0.41566 uA | tt temp=70 sample 6 | schematic, extracted mirror | met |
-| function_typical | max 4 uA | 1.6945 uA | tt | schematic, extracted mirror | met |
-| function | max 8 uA | 2.4357 uA | ss_cold | schematic, extracted mirror | met |
-| startup | max 50 us | 15.702 us | ss_cold | schematic, extracted mirror | met |
-| wake_up | max 50 us | 15.393 us | ss_cold | schematic, extracted mirror | met |
-| model_agreement | max 0.5 % | 0.0028938 % | ss_rlow | model against schematic, extracted mirror | met |
-| full_scale_temperature | max 3 % | 2.3735 % | tt temp=0 | schematic, extracted mirror | met (stretch) |
-| zero_drift | max 0.5 uA | 0.031945 uA | tt sample 9 | schematic, extracted mirror | met (stretch) |
-| zero_untrimmed | no limit | -0.00075222 uA | tt | schematic, extracted mirror | measured (stretch) |
-| zero_untrimmed_mean | no limit | 0.02913 uA | tt, mean of 20 samples | schematic, extracted mirror | measured (stretch) |
-| zero_untrimmed_sigma | no limit | 0.29921 uA | tt, sigma of 20 samples | schematic, extracted mirror | measured (stretch) |
+| full_scale | max 2 % | 1.13 % | tt temp=27 vdd=3.6 | schematics, extracted mirror, gain string and DAC | met |
+| zero_scale | max 2 uA | 0.0014623 uA | ff_hot temp=70 | schematics, extracted mirror, gain string and DAC | met |
+| inl | max 1 uA | 0.0068427 uA | ss_cold | schematics, extracted mirror, gain string and DAC | met |
+| settling | max 10 us | 3.1524 us | ff_rhigh | schematics, extracted mirror, gain string and DAC | met |
+| phase_margin | min 55 deg | 60.027 deg | ss_cold | schematics, extracted mirror, gain string and DAC | met |
+| noise | max 50 nA | 5.1017 nA | ss_cold temp=70 | schematics, extracted mirror, gain string and DAC | met |
+| quiescent | max 60 uA | 46.05 uA | tt | schematics, extracted mirror, gain string and DAC | met |
+| full_scale_mismatch | max 2 % | 1.292 % | tt temp=27 sample 7 | schematics, extracted mirror, gain string and DAC | met |
+| zero_scale_mismatch | max 2 uA | 0.43215 uA | tt temp=70 sample 6 | schematics, extracted mirror, gain string and DAC | met |
+| function_typical | max 4 uA | 1.6902 uA | tt | schematics, extracted mirror, gain string and DAC | met |
+| function | max 8 uA | 2.4362 uA | ss_cold | schematics, extracted mirror, gain string and DAC | met |
+| startup | max 50 us | 15.698 us | ss_cold | schematics, extracted mirror, gain string and DAC | met |
+| wake_up | max 50 us | 15.386 us | ss_cold | schematics, extracted mirror, gain string and DAC | met |
+| model_agreement | max 0.5 % | 0.0028938 % | ss_rlow | model against schematics, extracted mirror, gain string and DAC | met |
+| full_scale_temperature | max 3 % | 2.3735 % | tt temp=0 | schematics, extracted mirror, gain string and DAC | met (stretch) |
+| zero_drift | max 0.5 uA | 0.029647 uA | tt sample 9 | schematics, extracted mirror, gain string and DAC | met (stretch) |
+| zero_untrimmed | no limit | -0.00075224 uA | tt | schematics, extracted mirror, gain string and DAC | measured (stretch) |
+| zero_untrimmed_mean | no limit | 0.029188 uA | tt, mean of 20 samples | schematics, extracted mirror, gain string and DAC | measured (stretch) |
+| zero_untrimmed_sigma | no limit | 0.29933 uA | tt, sigma of 20 samples | schematics, extracted mirror, gain string and DAC | measured (stretch) |
 | mirror_area | no limit | 47499 um2 | the bounding box of bazvi_mirror | layout | measured (stretch) |
-| zero_scale_dac_corners | max 2 uA | 0.26384 uA | ff_hot temp=27 sample 4 | schematic, extracted mirror | met |
-| tracking_25k | max 1 uA | 2.5122 uA | ff_rhigh | schematic, extracted mirror | missed (stretch) |
-| thd_25k | max -48 dB | -37.158 dB | ff_rhigh | schematic, extracted mirror | missed (stretch) |
-| inl_mismatch | max 1 uA | 0.15661 uA | ss_cold sample 7 | schematic, extracted mirror | met |
-| zero_scale_spread | max 2 uA | 0.56576 uA | ss_cold, 3sigma of 20 samples | schematic, extracted mirror | met |
-| phase_margin_hot_low_r | min 55 deg | 65.343 deg | ss_rlow temp=70 | schematic, extracted mirror | met |
-| settling_hot_low_r | max 10 us | 2.3075 us | ss_rlow temp=70 | schematic, extracted mirror | met |
-| quiescent_corners | max 60 uA | 56.123 uA | ss_rlow | schematic, extracted mirror | met |
-| amp_headroom | min 0.1 V | 0.12271 V | ff_rhigh | schematic, extracted mirror | met |
-| wake_up_mismatch | max 50 us | 13.602 us | ss_cold sample 2 | schematic, extracted mirror | met |
-| powerdown_current | max 1 uA | 0.0026603 uA | ff_hot | schematic, extracted mirror | met |
-| powerdown_output | max 0.39 uA | 0.00024566 uA | ss_cold | schematic, extracted mirror | met |
-| channel_switch | max 10 us | 3.1772 us | ff_rhigh | schematic, extracted mirror | met |
-| channel_crosstalk | max 0.39 uA | 8.4673e-08 uA | ff_hot | schematic, extracted mirror | met |
-| channel_select | max 2 uA | 0.27564 uA | tt | schematic, extracted mirror | met |
+| zero_scale_dac_corners | max 2 uA | 0.24957 uA | ff_hot temp=27 sample 4 | schematics, extracted mirror, gain string and DAC | met |
+| tracking_25k | max 1 uA | 2.5124 uA | ff_rhigh | schematics, extracted mirror, gain string and DAC | missed (stretch) |
+| thd_25k | max -48 dB | -37.158 dB | ff_rhigh | schematics, extracted mirror, gain string and DAC | missed (stretch) |
+| inl_mismatch | max 1 uA | 0.15658 uA | ss_cold sample 7 | schematics, extracted mirror, gain string and DAC | met |
+| zero_scale_spread | max 2 uA | 0.59425 uA | ss_cold, 3sigma of 20 samples | schematics, extracted mirror, gain string and DAC | met |
+| phase_margin_hot_low_r | min 55 deg | 65.114 deg | ss_rlow temp=70 | schematics, extracted mirror, gain string and DAC | met |
+| settling_hot_low_r | max 10 us | 2.3074 us | ss_rlow temp=70 | schematics, extracted mirror, gain string and DAC | met |
+| quiescent_corners | max 60 uA | 56.123 uA | ss_rlow | schematics, extracted mirror, gain string and DAC | met |
+| amp_headroom | min 0.1 V | 0.12271 V | ff_rhigh | schematics, extracted mirror, gain string and DAC | met |
+| wake_up_mismatch | max 50 us | 13.598 us | ss_cold sample 2 | schematics, extracted mirror, gain string and DAC | met |
+| powerdown_current | max 1 uA | 0.0026919 uA | ff_hot | schematics, extracted mirror, gain string and DAC | met |
+| powerdown_output | max 0.39 uA | 0.00024527 uA | ss_cold | schematics, extracted mirror, gain string and DAC | met |
+| channel_switch | max 10 us | 3.1763 us | ff_rhigh | schematics, extracted mirror, gain string and DAC | met |
+| channel_crosstalk | max 0.39 uA | 7.3271e-08 uA | ff_hot | schematics, extracted mirror, gain string and DAC | met |
+| channel_select | max 2 uA | 0.27564 uA | tt | schematics, extracted mirror, gain string and DAC | met |
+| gain_trim_dnl | max 0.5 step | 0.086756 step | ss_rlow | layout | met |
+| zero_trim_dnl | max 0.5 step | 0.0084799 step | ff_rhigh | layout | met |
+| gain_area | no limit | 5958.6 um2 | the bounding box of bazvi_gain | layout | measured (stretch) |
+| dac_area | no limit | 10976 um2 | the bounding box of bazvi_dac | layout | measured (stretch) |
 | full_scale_copy | max 2 % | 0.037772 % | ss_cold | extracted mirror alone | met |
+| x_capacitance | max 150 fF | 67.968 fF | ss_cold | extracted gain string alone | met |
+| x_capacitance | max 50 fF | 12.45 fF | ss_cold | extracted DAC alone | met |
 
 The model against the transistors, from the model bench of the same run, at each corner's own temperature and supply; the gain errors are at the nominal codes (GT = 13, z = 0), the rest at the codes that the solver gave the transistors.
 
 | Corner | Gain error, upper half: model / transistors (%) | Gain error, lower half: model / transistors (%) | Agreement (%) | Trim codes GT, z | Full scale: model / transistors (%) | IOUT at 1.5 V: model / transistors (uA) |
 |---|---|---|---|---|---|---|
-| tt | -0.2751 / -0.2749 | -0.2644 / -0.2636 | 0.0007965 | 12, 0 | 1.118 / 1.119 | -0.001052 / -0.0008223 |
+| tt | -0.2751 / -0.2749 | -0.2644 / -0.2636 | 0.0007964 | 12, 0 | 1.118 / 1.119 | -0.001052 / -0.0008223 |
 | ss_cold | -10.57 / -10.57 | -10.56 / -10.56 | 0.001921 | 4, 0 | 2.216 / 2.216 | -0.0009342 / -0.0008358 |
 | ff_hot | 13.33 / 13.33 | 13.34 / 13.34 | 0.0002617 | 24, 0 | 1.769 / 1.768 | -0.001658 / -0.001462 |
 | ss_rlow | 19.15 / 19.15 | 19.17 / 19.17 | 0.002894 | 25, 0 | 2.026 / 2.027 | -0.0009891 / -0.0008341 |
@@ -202,11 +208,11 @@ The model's own figures at the same codes, as model / transistors where the row 
 
 | Corner | INL (uA) | Full scale at 0 C (%) | Full scale at 70 C (%) | Zero drift (uA) | Noise (nA) | 25 kHz residue (uA) | 25 kHz THD (dB) | 10 kHz residue (uA) | 5 kHz residue (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.003833 / 0.00452 | 2.372 / 2.373 | 1.168 / 1.168 | 0.0003593 | 5.567 | 1.667 / 1.563 | -40.96 / -40.93 | 0.6674 | 0.3348 |
-| ss_cold | 0.006124 / 0.006843 | 2.216 / 2.216 | 1.388 / 1.389 | 0.0002851 | 5.008 / 4.906 | 1.675 / 1.817 | -41.36 / -40.37 | 0.6716 | 0.3376 |
-| ff_hot | 0.001922 / 0.002539 | 1.677 / 1.678 | 1.769 / 1.768 | 0.0005161 | 6.357 | 1.704 / 1.289 | -40.23 / -41.66 | 0.6809 | 0.3406 |
-| ss_rlow | 0.002994 / 0.003118 | 2.026 / 2.027 | 1.428 / 1.429 | 0.0004591 | 6.016 | 1.31 / 0.9977 | -42.61 / -44.12 | 0.5244 | 0.2629 |
-| ff_rhigh | 0.006746 / 0.006278 | 2.309 / 2.313 | 1.297 / 1.296 | 0.0003323 | 5.257 | 2.411 / 2.512 | -38.24 / -37.16 | 0.9656 | 0.4844 |
+| tt | 0.003833 / 0.00452 | 2.372 / 2.373 | 1.168 / 1.168 | 0.0003593 | 5.564 | 1.667 / 1.563 | -40.96 / -40.93 | 0.6674 | 0.3348 |
+| ss_cold | 0.006124 / 0.006843 | 2.216 / 2.216 | 1.388 / 1.389 | 0.0002851 | 5.005 / 4.903 | 1.675 / 1.817 | -41.36 / -40.37 | 0.6716 | 0.3376 |
+| ff_hot | 0.001922 / 0.002539 | 1.677 / 1.678 | 1.769 / 1.768 | 0.0005161 | 6.354 | 1.704 / 1.289 | -40.23 / -41.66 | 0.6809 | 0.3406 |
+| ss_rlow | 0.002994 / 0.003118 | 2.026 / 2.027 | 1.428 / 1.429 | 0.0004591 | 6.013 | 1.31 / 0.9978 | -42.61 / -44.12 | 0.5244 | 0.2629 |
+| ff_rhigh | 0.006746 / 0.006278 | 2.309 / 2.313 | 1.297 / 1.296 | 0.0003323 | 5.252 | 2.411 / 2.512 | -38.24 / -37.16 | 0.9656 | 0.4844 |
 
 <!-- results: end -->
 
