@@ -73,11 +73,13 @@ goes as 1/R, so the supply current stays within 60 uA at every corner.
      - Push-pull units into X and two 1:20 cascoded copies into IOUT; drawn, and simulated
        extracted in every row
    * - Gain string
-     - ``ip/bazvi_gain.sp``
-     - res_high_po string of 82 kohm plus 31 binary-weighted 1.4 kohm steps, switched by GT
+     - ``ip/bazvi_gain.sp``, ``layout/bazvi_gain.py``
+     - res_high_po string of 82 kohm plus 31 binary-weighted 1.4 kohm steps, switched by GT;
+       drawn, and simulated extracted in every row
    * - Zero DAC
-     - ``ip/bazvi_dac.sp``
-     - Sign-magnitude current DAC into X, 25 nA a step (0.5 uA at IOUT), z from -15 to +15
+     - ``ip/bazvi_dac.sp``, ``layout/bazvi_dac.py``
+     - Sign-magnitude current DAC into X, 25 nA a step (0.5 uA at IOUT), z from -15 to +15;
+       drawn, and simulated extracted in every row
 
 Pins
 ----
@@ -310,9 +312,9 @@ Results
 The tables below are written by ``scripts/results.py`` from the reports of the named run; the
 README carries the same tables. A row's worst value is over the corners, temperatures, supplies
 and mismatch samples that it names, after one trim at 27 C and 3.3 V where it asks for one. In
-the "From" column, "schematic, extracted mirror" means the multiplexer, bias, amplifier, gain
-string and DAC from their schematics with junction areas and estimated wire loads, and the output mirror from
-its extracted layout (capacitance only).
+the "From" column, "schematics, extracted mirror, gain string and DAC" means the multiplexer,
+bias and amplifier from their schematics with junction areas and estimated wire loads, and the
+output mirror, the gain string and the DAC from their extracted layouts (capacitance only).
 
 .. results: begin, written by scripts/results.py
 
@@ -726,6 +728,12 @@ named above; each names its run in its footer.
 .. image:: mirror_layout.png
    :alt: the drawn output mirror
 
+.. image:: gain_layout.png
+   :alt: the drawn gain-trim string
+
+.. image:: dac_layout.png
+   :alt: the drawn zero-trim DAC
+
 Special cases
 -------------
 
@@ -754,7 +762,9 @@ Supply current away from typical
 
 Mismatch
     The CI rows hold mismatch at typical with 10 to 20 fixed-seed samples, and wake_up_mismatch
-    at ss_cold with 10. The longer records were made before the multiplexer, the power-down
+    at ss_cold with 10. An extracted netlist lists its devices in another order than its
+    schematic, so the same seeds give each device another draw: drawing the gain string and
+    the DAC moved these rows by up to 7 % (README, Drawn blocks). The longer records were made before the multiplexer, the power-down
     and the 1/R bias, and have not been rerun on this design. ``make mismatch`` ran 50 samples
     at ss_cold and ff_hot at commit c0ecee7 (doc/mismatch.rst): every sample met its row, with
     full scale at most 1.38 % and zero scale at most 0.59 uA. ``make yield`` drew 1000 parts a
@@ -767,7 +777,7 @@ Mismatch
 Crossings of the ranges
     ``make crossings`` runs each block's shortest bench at the crossings of supply and
     temperature with every corner's process and resistors, the power-down, multiplexer and
-    amplifier headroom benches among them (doc/crossings.rst). All 210 runs at 3e8be9f met
+    amplifier headroom benches among them (doc/crossings.rst). All 210 runs at c58afdf met
     every criterion. IB_AMP stays within 1.22 to 1.89 uA, the amplifier's signal-path devices keep
     at least 0.104 V above VDSAT (ff_rhigh, 0 C, 3.0 V) and the mirror's at least 0.111 V, and
     after PD falls the bias is back within 10.6 us and the amplifier's loop within 7.7 us. The
@@ -793,9 +803,81 @@ Planted faults
     the run above. The third also moves the model: the amplifier block's phase at 25 kHz turns
     into a lead of 0.8 to 1.1 us, and the model's 25 kHz residue at tt rises from 1.65 to
     18.8 uA (``signoff sim signoff/bazvi.toml model --corner tt`` on a patched copy at commit
-    224acad, before the 1/R bias). The drawn mirror's configuration plants a cascode drain left
-    off IOUT, which LVS catches.
+    224acad, before the 1/R bias). Each drawn block's configuration plants one connectivity
+    slip in its layout script, and LVS caught all three in the run above: a mirror cascode's
+    drain left off IOUT, a gain switch finger's drain left off its segment node, and a DAC
+    steering cascode's drain left off X.
 
 Area
-    Only the output mirror is drawn: 426.7 x 111.3 um (47,499 um2). The other blocks have no
-    layout yet, so the converter's area is not known.
+    The output mirror, the gain string and the DAC are drawn; their boxes come from the run
+    above (rows mirror_area, gain_area and dac_area). ``make area`` (``scripts/area.py``, run
+    at bd25c59) estimates each block still on its schematic as its gate area times the
+    overhead that the drawn blocks show together (3.35), plus its res_high_po strips at their
+    pitch and its MIM plates. The total leaves out the top cell's wiring and spacing.
+
+    .. list-table:: Block areas
+       :header-rows: 1
+
+       * - Block
+         - Box
+         - Area (um2)
+         - Source
+       * - Output mirror
+         - 426.7 x 111.3 um
+         - 47,499
+         - drawn
+       * - Gain string
+         - 70.8 x 84.2 um
+         - 5,959
+         - drawn
+       * - Zero DAC
+         - 108.9 x 100.8 um
+         - 10,976
+         - drawn
+       * - Bias
+         - not drawn
+         - 48,300
+         - estimate: 3,401 um2 of gate, 36,512 um2 of strip, 400 um2 of MIM
+       * - Amplifier
+         - not drawn
+         - 21,800
+         - estimate: 4,998 um2 of gate, 56 um2 of strip, 5,000 um2 of MIM
+       * - Multiplexer
+         - not drawn
+         - 460
+         - estimate: 136 um2 of gate
+       * - Total
+         - 
+         - 135,000
+         - 0.135 mm2, about six times the class-A ancestor's 0.022 mm2
+
+Drawn blocks
+    Each drawn block has its own configuration with one locked row on the block alone at tt,
+    ss_cold and ff_hot, and all three passed whole in the run above:
+
+    .. list-table:: Drawn blocks
+       :header-rows: 1
+
+       * - Block
+         - LVS
+         - Locked row
+         - Worst
+       * - Output mirror
+         - 84 devices, 8 ports
+         - full_scale_copy, at most 2 %
+         - 0.038 %, ss_cold
+       * - Gain string
+         - 141 devices, 9 ports
+         - x_capacitance, at most 150 fF at X
+         - 68 fF, ss_cold, GT = 31, X = 1.0 V
+       * - Zero DAC
+         - 117 devices, 9 ports
+         - x_capacitance, at most 50 fF at X
+         - 12.4 fF, ss_cold
+
+    The two blocks on X together put about 80 fF there at worst, against the 0.6 pF that the phase
+    margin allows. Drawing them cost 0.23 to 0.29 degrees of phase margin at every corner,
+    against their schematics with estimated wire loads (README, Drawn blocks). The trim steps
+    hold on the extracted netlists at every corner: gain_trim_dnl at most 0.087 step
+    (ss_rlow) and zero_trim_dnl at most 0.0085 step across the sign change (ff_rhigh),
+    against 0.5 step.

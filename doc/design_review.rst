@@ -6,8 +6,8 @@ corner, with real loads and parasitics, and recomputing its budgets. The table k
 finding, what was done about it and what covers it now. A second review of the plan added
 case Z1. A measured review of the first circuit added F1 to F4, a review of their repairs P1
 to P5, and the crossings record C1 to C3. A measured review of the signed-off converter added
-D1 to D5, and a review of the plan for the multiplexer and power-down added M1 to M4. D1, D4
-and D5 are not repaired in this design; the table says so in each. "Bench row" means a row of ``signoff/bazvi.toml`` or of the locked limits it includes.
+D1 to D5, and a review of the plan for the multiplexer and power-down added M1 to M4. D1 and
+D5 are not repaired in this design and D4 only in part; the table says so in each. "Bench row" means a row of ``signoff/bazvi.toml`` or of the locked limits it includes.
 
 .. list-table::
    :header-rows: 1
@@ -222,9 +222,12 @@ and D5 are not repaired in this design; the table says so in each. "Bench row" m
      - The IP is about six times the class-A ancestor's area (0.13 to 0.15 mm2 estimated), and
        the mirror's box is about 40 % empty.
      - Minor
-     - Not repaired in this design; the gain string and the DAC are drawn next, then the mirror
-       is folded into two dimensions.
-     - Reported row mirror_area (47,499 um2); no row yet for the other blocks.
+     - Partly repaired: the gain string and the DAC are drawn, and each drawn block's box is a
+       reported row; the mirror is folded into two dimensions with the loop work of D1, and
+       the non-precision bias strips and the MIM placement wait for those blocks' layouts.
+     - Reported rows mirror_area (47,499 um2), gain_area (5,959 um2) and dac_area
+       (10,976 um2) in the whole run at bd25c59; make area (scripts/area.py) estimates the
+       undrawn blocks, about 0.135 mm2 in all (datasheet, Area).
    * - D5
      - The mirror is a one-dimensional centroid without the planned dummy ring, so a quadratic
        gradient does not cancel and the cascode rows have no dummies.
@@ -265,7 +268,9 @@ and D5 are not repaired in this design; the table says so in each. "Bench row" m
        the capacitance on X.
      - Minor
      - The locked rows of the gain string and the DAC hold their capacitance at X (0.15 and
-       0.05 pF); DNL stays as project rows. Copied into signoff/ with the other locked limits;
-       the blocks are drawn and held to them next.
-     - signoff/bazvi_gain.limits.toml and signoff/bazvi_dac.limits.toml, not yet run: no
-       configuration includes them, and signoff/pending lists both.
+       0.05 pF) on each drawn block alone; DNL stays as project rows on the converter's
+       configuration, which simulates both blocks extracted.
+     - Rows x_capacitance of signoff/bazvi_gain.toml (68 fF worst, ss_cold) and
+       signoff/bazvi_dac.toml (12.4 fF), and project rows gain_trim_dnl (0.087 step, ss_rlow)
+       and zero_trim_dnl (0.0085 step, ff_rhigh), all in the whole run at bd25c59; each
+       block's layout fault, which LVS catches.

@@ -30,8 +30,9 @@ copies it by 20 into IOUT:
     IOUT = 20 ((V(X) - VREF) / R(GT) + z x 25 nA),   R(GT) = 82 kohm + GT x 1.4 kohm
 
 IOUT is positive out of the pin. The dominant pole sits at the push-pull gates, so almost no
-capacitance is left at X and IOUT lags VIN by 0.1 to 0.3 us. The output mirror is drawn
-(`layout/bazvi_mirror.py`) and every converter row simulates its extracted netlist.
+capacitance is left at X and IOUT lags VIN by 0.1 to 0.3 us. The output mirror, the gain
+string and the DAC are drawn (see Drawn blocks), and every converter row simulates their
+extracted netlists; the multiplexer, the bias and the amplifier are schematics.
 
 ## Pins
 
@@ -132,15 +133,70 @@ target, a code outside its range, and a part whose midpoint does not settle with
 corrections. `bazvi.trim.trim(read)` runs the same loop on
 a function that reads a part.
 
+## Drawn blocks
+
+Three blocks are drawn, each by a short klayout.db script under `layout/` that reads its sizes
+from the same table that writes its netlist, and all three share the 5 V unit, tap bands and
+via stacks of `layout/parts.py`. Each has its own configuration in `signoff/`, which runs DRC
+in the kit's KLayout deck and Magic's full rules, LVS with Magic and Netgen, extraction
+(capacitance only) and one locked row on the block alone at tt, ss_cold and ff_hot, and plants
+one layout fault that LVS must catch. All three passed whole in the run named at the head of
+the results:
+
+| Block | Script | Box | LVS | Locked row on the block alone | Planted layout fault |
+|---|---|---|---|---|---|
+| Output mirror | `layout/bazvi_mirror.py` | 426.7 x 111.3 um, 47,499 um2 | 84 devices, 8 ports match | full_scale_copy: 0.011 to 0.038 % against 2 % | a cascode drain left off IOUT |
+| Gain string | `layout/bazvi_gain.py` | 70.8 x 84.2 um, 5,959 um2 | 141 devices, 9 ports match | x_capacitance: 55 to 68 fF at X against 150 fF | one switch finger's drain left off its segment node |
+| Zero DAC | `layout/bazvi_dac.py` | 108.9 x 100.8 um, 10,976 um2 | 117 devices, 9 ports match | x_capacitance: 9.7 to 12.4 fF at X against 50 fF | one steering cascode's drain left off X |
+
+The gain string's unit strips are identical, with the 16, 8, 4, 2 and 1-strip segments
+interdigitated in one array and a dummy strip at each end; the ten base strips have their own
+array with dummies, and the five rows of native switches sit above the unit array. The DAC's
+15 unit sinks share one common-centroid array with the reference units that they copy, the
+bit-0 sink at its centre and a dummy at each row end; the PMOS mirror's units form a second
+common-centroid array, and the steering cascodes sit at the top of the NMOS half, just below
+the PMOS output cascode, so that X stays short. Both worst
+capacitances are at ss_cold, the string's at GT = 31 and X = 1.0 V.
+
+Two project rows hold the trim steps on the extracted netlists at every corner, each the
+largest step error against the mean step: gain_trim_dnl reads 0.065 to 0.087 step (ss_rlow
+worst) and zero_trim_dnl 0.0034 to 0.0085 step across the sign change (ff_rhigh worst),
+against 0.5 step. A capacitance-only extraction keeps every resistance and size, so these
+equal the schematics' to within the solver's tolerance.
+
+Against the whole run before the two blocks were drawn (`.ci/run` at adcbe35, the same
+benches on their schematics with estimated wire loads), phase_margin falls by 0.23 to 0.29
+degrees at every corner (60.0 degrees worst, ss_cold) and phase_margin_hot_low_r by 0.23, and
+settling moves by less than 0.001 us. full_scale, zero_scale, inl, quiescent and
+full_scale_temperature are unchanged to four digits, and the other nominal rows move by less
+than 0.3 %, except the two that read at the simulator's floor (powerdown_current 2.66 to
+2.69 nA, channel_crosstalk 8.5e-8 to 7.3e-8 uA). The rows over fixed-seed mismatch samples
+move by up to 7 % (full_scale_mismatch 1.354 to 1.292 %, zero_scale_spread 0.566 to
+0.594 uA, zero_drift 0.032 to 0.030 uA), because an extracted netlist lists its devices in
+another order, so the same seeds give each device another draw.
+
+`make area` prints each drawn block's box and an estimate for each block still on its
+schematic (`scripts/area.py`): its gate area times the overhead that the three drawn blocks
+show together, 3.35, plus its resistor strips at their pitch and its MIM plates. Run at
+bd25c59, it gives about 456 um2 for the multiplexer, 48,300 um2 for the bias and
+21,800 um2 for the amplifier, and 0.135 mm2 for the whole converter before its top-level
+wiring.
+
+![Output mirror](doc/mirror_layout.png)
+
+![Gain string](doc/gain_layout.png)
+
+![Zero DAC](doc/dac_layout.png)
+
 ## Results
 
 The figures below come from one whole sign-off run, named at the head of the tables, after
-`make layout`: `signoff run` on both configurations, at every corner (tt, ss_cold, ff_hot,
+`make layout`: `signoff run` on all four configurations, at every corner (tt, ss_cold, ff_hot,
 ss_rlow, ff_rhigh) and over the temperatures, supplies and mismatch samples that each row
-names, after one trim at 27 C and 3.3 V where the row asks for it. The output mirror is
-simulated from its extracted layout (capacitance only) and the multiplexer, bias, amplifier,
-gain string and DAC from their schematics with junction areas and estimated wire loads; "schematic, extracted
-mirror" in the table means that mix. `scripts/results.py` writes the tables here and in
+names, after one trim at 27 C and 3.3 V where the row asks for it. The output mirror, the gain
+string and the DAC are simulated from their extracted layouts (capacitance only) and the
+multiplexer, bias and amplifier from their schematics with junction areas and estimated wire
+loads; "schematics, extracted mirror, gain string and DAC" in the table means that mix. `scripts/results.py` writes the tables here and in
 [doc/datasheet.rst](doc/datasheet.rst) from the run's reports, so both carry the same figures
 and the same run. The model rows come from `bazvi/model.py`, fitted at each corner from block
 simulations of the same run (benches/model.py).
@@ -236,24 +292,22 @@ input frequency.
 doc/failures.rst records four attempts, why the rest is out of reach at this idle current,
 and what the 1/R bias cost here.
 
-The mirror's own configuration passes whole: `signoff run signoff/bazvi_mirror.toml` ends
-SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match of
-84 devices and 8 ports, and its planted layout fault caught by LVS. The mirror headroom bench
+The three drawn blocks' own configurations pass whole (see Drawn blocks). The mirror headroom bench
 (blk_mirror_margin, GT = 0 so 1.5 times full-scale current at the low sheet, IOUT held at 1.15
 and 2.15 V) keeps every signal device at least 0.111 V above VDSAT at the five corners and
 their crossings (doc/crossings.rst).
 
-Only `SIGNOFF PASS` is signed off, and both runs end `SIGNOFF PASS`: every binding row is met,
-and the three planted circuit faults are caught: the start-up injector's gate on VDD, the
+Only `SIGNOFF PASS` is signed off, and all four runs end `SIGNOFF PASS`: every binding row is
+met, each drawn block's planted layout fault is caught by LVS, and the converter's three
+planted circuit faults are caught: the start-up injector's gate on VDD, the
 coupling capacitors wired from GP to X (which collapses the phase margin and turns the model's
 25 kHz delay into a lead), and the start-up's injection path left ungated in power-down, which
 powerdown_current catches. Two stretch rows, which gate nothing, are missed: the 25 kHz
-residue and THD. They stand in `signoff/pending` with their figures. So do the gain string and
-the DAC, whose locked capacitance-at-X rows wait for their layouts and are not run yet.
+residue and THD. They stand in `signoff/pending` with their figures.
 
 `make crossings` runs each block's shortest bench, the power-down, multiplexer and amplifier
 headroom benches among them, at the crossings of supply and temperature with every corner's
-process and resistors: all 210 runs of `make crossings` at 3e8be9f met every criterion
+process and resistors: all 210 runs of `make crossings` at c58afdf met every criterion
 (doc/crossings.rst). IB_AMP stays within 1.22 to 1.89 uA everywhere, 1.84 uA at ss with
 low resistors and 70 C, where the constant-gm copy read 2.33 uA. The amplifier's signal-path devices keep at least 0.104 V above
 VDSAT (ff_rhigh, 0 C, 3.0 V), the bias wakes within 10.6 us and the amplifier within 7.7 us of
@@ -269,8 +323,9 @@ pytest, klayout and matplotlib (`requirements.txt`; matplotlib serves `make plot
 |---|---|
 | `make demo` | trims a typical part and prints its full-scale and zero-scale errors and its 25 kHz tracking error, through `signoff sim` |
 | `make test` | installs the Python packages if needed and runs the project's tests |
-| `make layout` | draws the output mirror into build/layout/bazvi_mirror.gds |
-| `make layout-png` | renders doc/mirror_layout.png from that GDS |
+| `make layout` | draws the output mirror, the gain string and the DAC into build/layout/ (`make layout-mirror`, `layout-gain`, `layout-dac` draw one) |
+| `make layout-png` | renders doc/mirror_layout.png, doc/gain_layout.png and doc/dac_layout.png from those GDS files |
+| `make area` | prints each drawn block's box and an estimate for each block still on its schematic |
 | `make signoff` | runs the whole sign-off of the converter |
 | `make blocks` | runs every block bench at the typical corner |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply and temperature ranges and writes doc/crossings.rst |
@@ -280,10 +335,11 @@ pytest, klayout and matplotlib (`requirements.txt`; matplotlib serves `make plot
 | `make plots RUN="..."` | writes the datasheet's plots into doc/ from the whole run in build/signoff/bazvi, naming that run |
 | `make results RUN="..."` | writes the results tables of this README and doc/datasheet.rst from the same run's reports |
 
-`.ci/run` installs what the checks use, runs `make test`, draws the mirror, runs `signoff run`
-whole on each configuration in `signoff/` (`bazvi.toml` and `bazvi_mirror.toml`), and prints
-`signoff/pending`. The converter's whole run named above took 11 min 28 s with `-j 8`, its
-three planted faults included. The crossings, mismatch, solver and yield records take minutes
+`.ci/run` installs what the checks use, runs `make test`, draws the three blocks, runs
+`signoff run` whole on each configuration in `signoff/` (`bazvi.toml`, `bazvi_mirror.toml`,
+`bazvi_gain.toml` and `bazvi_dac.toml`), and prints `signoff/pending`. The converter's whole
+run named above took 10 min 15 s with `-j 8`, its three planted faults included, and the three
+block configurations 15, 7 and 7 s. The crossings, mismatch, solver and yield records take minutes
 to tens of minutes, so they stay out of CI; each records its commit and its run time, and
 fails when what it checks is missed.
 
@@ -291,11 +347,11 @@ fails when what it checks is missed.
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one subcircuit a file: `bazvi_bias`, `bazvi_amp`, `bazvi_mirror`, `bazvi_gain`, `bazvi_dac`, `bazvi_mux`, and the top cell `bazvi`; the mirror and gain netlists and the amplifier's class-AB reference units are written by `scripts/gen_mirror.py` and `scripts/gen_gain.py` (`make netlists`), the rest is hand-written |
-| `layout/` | `bazvi_mirror.py`, the klayout.db script that draws the mirror from the same unit table |
+| `ip/` | one subcircuit a file: `bazvi_bias`, `bazvi_amp`, `bazvi_mirror`, `bazvi_gain`, `bazvi_dac`, `bazvi_mux`, and the top cell `bazvi`; the mirror, gain and DAC netlists and the amplifier's class-AB reference units are written by `scripts/gen_mirror.py`, `scripts/gen_gain.py` and `scripts/gen_dac.py` (`make netlists`), the rest is hand-written |
+| `layout/` | `bazvi_mirror.py`, `bazvi_gain.py` and `bazvi_dac.py`, the klayout.db scripts that draw each block from its netlist's size table, and `parts.py`, the pieces they share |
 | `benches/` | one bench for each row; `trimmed.py` serves the rows that need a trimmed part, `model.py` fits the model from block runs and holds it against the transistors, `solver_check.py` serves `make solver-check` |
-| `benches/blocks/` | block benches, run with `signoff sim signoff/bazvi.toml blk_NAME --corner tt`; `mirror_copy.sp` serves the drawn mirror's row |
+| `benches/blocks/` | block benches, run with `signoff sim signoff/bazvi.toml blk_NAME --corner tt`; `mirror_copy.sp`, `gain_x.sp` and `dac_x.sp` serve the drawn blocks' rows |
 | `bazvi/` | trim solver, behavioural model, measurements, trimmed-part bench driver |
-| `scripts/` | netlist writers, the layout picture, the crossings, mismatch, solver and yield records, the plots and the results tables |
-| `signoff/` | both sign-off configurations, their locked limits and the pending list |
+| `scripts/` | netlist writers, the layout pictures, the area table, the crossings, mismatch, solver and yield records, the plots and the results tables |
+| `signoff/` | the four sign-off configurations, their locked limits and the pending list |
 | `doc/` | the datasheet, design review, design failures, the records, and the plots |
