@@ -149,6 +149,14 @@ def report(**figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
+def recovery_or_bound(label, time, signal, edge, stop, band, final_span):
+    """measure.recovery_in_window's figure; one still unsettled at stop gives the window, a lower bound, said here."""
+    value, late = measure.recovery_in_window(time, signal, edge, stop, band, final_span)
+    if late:
+        say(f"{label}: {late}; reporting the window as a lower bound")
+    return value
+
+
 def report_worst(name, figures):
     """Print each figure, then the worst of them under name."""
     _, value = measure.worst(figures)

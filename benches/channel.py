@@ -7,8 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bazvi.bench import report, report_worst  # noqa: E402
-from bazvi.measure import MeasureError, read_columns, recovery_in_window  # noqa: E402
+from bazvi.bench import recovery_or_bound, report, report_worst  # noqa: E402
+from bazvi.measure import MeasureError, read_columns  # noqa: E402
 
 # SEL0 edges, each window running to the next edge or the record's end
 EDGES = {"up": (5e-6, 35e-6), "down": (35e-6, 65e-6)}
@@ -23,9 +23,7 @@ def main():
         columns = read_columns(folder / "channel.txt", ["iout"])
         time, iout = columns["time"], columns["iout"]
         for name, (edge, stop) in EDGES.items():
-            switch, late = recovery_in_window(time, iout, edge, stop, BAND, SETTLED_SPAN)
-            if late:
-                print(f"channel {name}: {late}; reporting the window as a lower bound", file=sys.stderr)
+            switch = recovery_or_bound(f"channel {name}", time, iout, edge, stop, BAND, SETTLED_SPAN)
             figures[f"switch_{name}_us"] = switch * 1e6
         # Keep both settled levels, so that a change that moved nothing shows
         report(iout_ch0_ua=iout[time <= 5e-6][-1] * 1e6, iout_ch1_ua=iout[time <= 35e-6][-1] * 1e6)

@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bazvi.bench import report  # noqa: E402
-from bazvi.measure import MeasureError, read_columns, recovery_in_window  # noqa: E402
+from bazvi.bench import recovery_or_bound, report  # noqa: E402
+from bazvi.measure import MeasureError, read_columns  # noqa: E402
 
 # Match the deck's pin edges, by the start of each 50 ns edge
 EDGE = 50e-9
@@ -55,15 +55,6 @@ def settled_level(time, iout, stop, span):
     return float(np.trapezoid(iout[tail], time[tail]) / (time[tail][-1] - time[tail][0]))
 
 
-def settle(time, iout, edge, stop, span, label):
-    """Time from the edge until IOUT stays within the band of its level at the window's end."""
-    settled, late = recovery_in_window(time, iout, edge, stop, BAND, span)
-    # Report a case that has not settled by the window's end by the window, a lower bound
-    if late:
-        print(f"modes {label}: {late}; reporting the window as a lower bound", file=sys.stderr)
-    return settled
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     figures = {}
@@ -73,8 +64,8 @@ def main():
         time, iout = columns["time"], columns["iout"]
         for name, case in CASES.items():
             for figure, edge in case["edges"].items():
-                figures[f"{name}_{figure}_us"] = settle(time, iout, edge, case["stop"], case["span"],
-                                                        f"{name} {figure}") * 1e6
+                figures[f"{name}_{figure}_us"] = recovery_or_bound(f"modes {name} {figure}", time, iout, edge,
+                                                                   case["stop"], BAND, case["span"]) * 1e6
             # Keep the levels before and after, so that a case that moved nothing shows
             figures[f"{name}_before_ua"] = iout[time <= case["first"]][-1] * 1e6
             figures[f"{name}_settled_ua"] = settled_level(time, iout, case["stop"], case["span"]) * 1e6

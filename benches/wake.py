@@ -7,22 +7,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bazvi.bench import report  # noqa: E402
-from bazvi.measure import MeasureError, read_columns, recovery_in_window, worst  # noqa: E402
+from bazvi.bench import recovery_or_bound, report  # noqa: E402
+from bazvi.measure import MeasureError, read_columns, worst  # noqa: E402
 
 # PD falls at these times; each window ends at the next PD edge or the record's end
 HELD_FALL, PULSE_RISE, PULSE_FALL, END = 15e-6, 85e-6, 85.55e-6, 160e-6
 BAND = 1e-6
 SETTLED_SPAN = 5e-6
-
-
-def wake_time(time, iout, start, stop, label):
-    """Wake-up after the PD fall at start, within the window up to stop."""
-    wake, late = recovery_in_window(time, iout, start, stop, BAND, SETTLED_SPAN)
-    # Report a converter that has not woken by the window's end by the window, a lower bound that fails
-    if late:
-        print(f"wake {label}: {late}; reporting the window as a lower bound", file=sys.stderr)
-    return wake
 
 
 def main():
@@ -32,8 +23,11 @@ def main():
         for level in ("1v0", "2v0"):
             columns = read_columns(folder / f"wake_{level}.txt", ["iout"])
             time, iout = columns["time"], columns["iout"]
-            figures[f"wake_held_{level}_us"] = wake_time(time, iout, HELD_FALL, PULSE_RISE, f"held {level}") * 1e6
-            figures[f"wake_pulse_{level}_us"] = wake_time(time, iout, PULSE_FALL, END, f"pulse {level}") * 1e6
+            # Report a converter that has not woken by the window's end by the window, a lower bound that fails
+            figures[f"wake_held_{level}_us"] = recovery_or_bound(f"wake held {level}", time, iout, HELD_FALL,
+                                                                 PULSE_RISE, BAND, SETTLED_SPAN) * 1e6
+            figures[f"wake_pulse_{level}_us"] = recovery_or_bound(f"wake pulse {level}", time, iout, PULSE_FALL,
+                                                                  END, BAND, SETTLED_SPAN) * 1e6
             # Keep the swing of IOUT on the way, for the datasheet
             waking = time >= HELD_FALL
             swings[f"wake_iout_min_{level}_ua"] = iout[waking].min() * 1e6

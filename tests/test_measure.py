@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from bazvi.bench import recovery_or_bound
 from bazvi.measure import (MeasureError, NotStarted, full_scale_error, harmonic_distortion, inl, largest_change,
                            peak_deviation, read_columns, recovery_in_window, recovery_time, settling_time, start_time, tracking_error,
                            tracking_residue, worst)
@@ -406,6 +407,17 @@ def test_recovery_in_window_gives_a_late_signal_as_a_bound():
         recovery_in_window(time, signal, 10e-6, 12e-6, 1e-6, 5e-6)
     with pytest.raises(MeasureError):
         recovery_in_window(time, np.full_like(time, math.nan), 10e-6, 60e-6, 1e-6, 5e-6)
+
+
+def test_recovery_or_bound_says_when_it_gives_the_window(capsys):
+    # A bench takes the bound as its figure, and the note names the case on stderr
+    time, signal = exponential_recovery(0.0, 100e-6, 40e-6)
+    assert recovery_or_bound("wake held 1v0", time, signal, 10e-6, 60e-6, 1e-6, 5e-6) == pytest.approx(50e-6)
+    assert "wake held 1v0: " in capsys.readouterr().err
+    time, signal = exponential_recovery(-200e-6, -100e-6, 1e-6)
+    assert recovery_or_bound("channel up", time, signal, 10e-6, 40e-6, 1e-6, 5e-6) == pytest.approx(
+        1e-6 * math.log(100), rel=2e-3)
+    assert capsys.readouterr().err == ""
 
 
 def test_peak_deviation_of_a_sine():
