@@ -5,6 +5,7 @@ transistor with its contacts, a tap band with its cuts, and a via stack. Sizes a
 """
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
@@ -176,7 +177,6 @@ def cover_thick_oxide(cv, cell):
 
 def write_gds(argv, default, build, count):
     """Write the block that build() draws to argv[1], or to default, and say its size."""
-    from pathlib import Path
     out = Path(argv[1]) if len(argv) > 1 else default
     out.parent.mkdir(parents=True, exist_ok=True)
     layout = build()

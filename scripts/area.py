@@ -28,7 +28,7 @@ def device_area(path):
     """MOS gate, resistor strip and MIM plate areas of one netlist, in um2."""
     mos = strips = mim = 0.0
     for line in Path(path).read_text().splitlines():
-        if not line[:1] in "Xx":
+        if line[:1] not in ("X", "x"):
             continue
         words = line.split()
         model = next((word for word in words if word.startswith("sky130_fd_pr__")), "")
