@@ -17,10 +17,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("bazvi", "bazvi_mirror", "bazvi_gain", "bazvi_dac")
 # What each drawn block's own configuration simulates
 ALONE = {"bazvi_mirror": "extracted mirror alone", "bazvi_gain": "extracted gain string alone",
          "bazvi_dac": "extracted DAC alone"}
+CONFIGS = ("bazvi", *ALONE)
 # What the converter's rows simulate
 CONVERTER = "schematics, extracted mirror, gain string and DAC"
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_rlow", "ff_rhigh")
