@@ -286,9 +286,10 @@ def draw_half(cv, h, spines):
         if device.dummy:
             cv.box("met1", x, yb + TAP_W - 100, x + uw, cy + 40)
         x += uw + DIFF_GAP
-    cv.box("psdm" if p else "nsdm", cx - IMPLANT_ENC, cy - IMPLANT_ENC, x - DIFF_GAP + IMPLANT_ENC, cy + ch + IMPLANT_ENC)
+    x2 = x - DIFF_GAP
+    cv.box("psdm" if p else "nsdm", cx - IMPLANT_ENC, cy - IMPLANT_ENC, x2 + IMPLANT_ENC, cy + ch + IMPLANT_ENC)
     if not p:
-        cv.box("hvntm", cx - HVNTM_ENC, cy - HVNTM_ENC, x - DIFF_GAP + HVNTM_ENC, cy + ch + HVNTM_ENC)
+        cv.box("hvntm", cx - HVNTM_ENC, cy - HVNTM_ENC, x2 + HVNTM_ENC, cy + ch + HVNTM_ENC)
     live = [s for s in strips.values() if s[0] != h.rail]
     push, output = f"{h.prefix.lower()}d0", f"{h.prefix.lower()}do"
     ty = run_tracks(cy, ch, live, ["X", "IOUT", push, output])

@@ -81,8 +81,9 @@ def test_each_group_has_both_orientations():
                 for piece in layout.parts(u):
                     groups.setdefault((u.kind, u.drain), []).append(piece.flip)
         for (kind, drain), flips in groups.items():
-            print(f"{half} {kind} into {drain}: {flips.count(False)} pieces drain right, {flips.count(True)} drain left")
-            assert flips.count(False) == flips.count(True) > 0
+            right, left = flips.count(False), flips.count(True)
+            print(f"{half} {kind} into {drain}: {right} pieces drain right, {left} drain left")
+            assert right == left > 0
 
 
 def test_pieces_of_a_unit_are_identical():
