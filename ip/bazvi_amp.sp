@@ -29,6 +29,79 @@ XMN2 fa INN sn VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 p
 XRS1 sp tail VSS sky130_fd_pr__res_high_po w=1.41 l=5
 XRS2 sn tail VSS sky130_fd_pr__res_high_po w=1.41 l=5
 
+* Integrate the input error in parallel with the pair
+* A weak-inversion native pair charges C_I at ci, and a long-channel pair from
+* ci adds its current into the folds beside the main pair's, so the first stage
+* reads gm1 (1 + wz/s) with wz = gm_a gm_b / (gm1 C_I), about 90 kHz at tt.
+* w=4 l=4: gm_a near 3.6 uS at 0.125 uA a side; its INN gate sits on X, so
+* it is kept small and the trim removes its offset
+XMA1 da INP sa VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2 ci INN sa VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A third of an NMOS unit's width: 0.25 uA
+XMAT sa n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* w=20 l=4: VSG 1.07 V at ss_cold keeps the pair's drains above 1.9 V at 3.0 V
+XMAL1 da da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMAL2 ci da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* C_I, 0.31 pF, to VDD like the load it balances against
+XCI ci VDD sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+* w=1 l=10: gm_b near 3 uS at 0.75 uA a side, linear over about 0.5 V;
+* da is the balance point, where the pair's mirror sees equal drains
+XMB1 fb ci tb VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2 fa da tb VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Its tail, two NMOS units (1.5 uA, gm1 times 4 sigma of the pairs' offset
+* difference), sits with the generated reference units below.
+* Return the standing current to each fold from half a PMOS unit, 0.75 uA
+* Drawn like the fold sources, so the folds see no net DC and the push-pull
+* idle does not move.
+XMBS1 fb IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBS2 fa IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Clamp ci within about 0.4 V of the balance point
+* Native diodes each way: below a few pA at balance, so the integrator's own
+* DC gain stays far above the main pair's
+XMCL1 ci ci da VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCL2 da da ci VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Sense whether the aux pair, and so the main pair, is in its linear range
+* Half copies of the INP side's current against 20 % and 80 % of the aux tail:
+* k1 is high above 20 %, k2 above 80 %, about +-50 mV of input error.
+XMKP1 k1 da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMKN1 k1 n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKP2 k2 da VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMKN2 k2 n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Hold both low in power-down, where their currents stop
+XMKZ1 k1 PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKZ2 k2 PD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Decode the range and the wake-up state, static gates at VDD levels
+* w=1 l=1 throughout: the gates carry no current at rest. The state only
+* releases ci, so the operating point cannot depend on it. A switch that
+* opened the aux output while out of range made it depend on the state, and
+* the operating point then failed to converge.
+* k2b = not k2
+XMIK2P k2b k2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIK2N k2b k2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* outb = not (k1 and k2b), low while in range
+XMNDP1 outb k1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNDP2 outb k2b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNDN1 outb k1 nd1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNDN2 nd1 k2b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* inr = not outb
+XMIRP inr outb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRN inr outb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Hold wk high from power-down until the loop first comes into range
+* wk is a charge on gate capacitance, set by PD and cleared by inr, not a
+* latch: a regenerative latch here stopped the operating point converging.
+XMWS wk pdb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWR wk inr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWIP wakeb wk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWIN wakeb wk VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Rest ci on da from power-down until the loop first comes into range
+* A PMOS switch, since ci and da sit 1.9 to 2.8 V up, where an NMOS with its
+* gate at VDD has too little overdrive.
+XMSW3 ci wakeb da VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Cascode the folds
 * w=20 l=4: low VSG; the long channel cuts impact-ionisation current at 0 C
 XMPCA ga vbpc fa VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -54,7 +127,7 @@ XMNC4 GN vbnc m4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.
 XMPF GN vbfp GP GP sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNF GP vbfn GN VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Couple GP and GN, 8 x 1.25 pF MIM
+* Couple GP and GN, 12 x 1.25 pF MIM
 * At full scale the floating device holds the idle gate, so the loop sees
 * one gate alone and crosses 3.5 times higher than at idle; the coupling
 * brings it down. Gates move together at idle and do not charge it.
@@ -66,6 +139,10 @@ XCB5 GP GN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB6 GP GN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB7 GP GN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB8 GP GN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB9 GP GN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB10 GP GN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB11 GP GN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCB12 GP GN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * Copy the push-pull units for the references and the sinks on n1
 * The tail and both PMOS-side sinks copy n1, so they are drawn in whole
@@ -91,6 +168,9 @@ XMNK11 vbfp n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=16 ad=4.35 as=4.35 pd
 XMNK12 vbfp n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=16 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * PMOS cascode bias sink, 0.75 uA, 1 x nmos unit
 XMNK21 vbpc n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=16 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* integrator transconductor tail, 1.5 uA, 2 x nmos unit
+XMBT1 tb n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=16 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMBT2 tb n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=16 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * End class-AB reference units
 
 * Stack the PMOS reference, 1.5 uA
@@ -157,6 +237,17 @@ Cw_vbpc vbpc VSS 5f
 Cw_vbr vbr VSS 2f
 Cw_vbnc vbnc VSS 5f
 Cw_pdb pdb VSS 5f
+Cw_sa sa VSS 3f
+Cw_da da VSS 5f
+Cw_ci ci VSS 5f
+Cw_tb tb VSS 5f
+Cw_k1 k1 VSS 3f
+Cw_k2 k2 VSS 3f
+Cw_k2b k2b VSS 2f
+Cw_outb outb VSS 2f
+Cw_inr inr VSS 2f
+Cw_wk wk VSS 2f
+Cw_wakeb wakeb VSS 3f
 * Coupling MIM bottom plate to the substrate
 Cw_cb GN VSS 150f
 .ends bazvi_amp

@@ -34,9 +34,9 @@ cw_inp inp VSS 5f
 set num_threads=1
 
 * Name each probed device by its instance in bazvi_amp and its kit model
-set pdevs = ( xmpt1 xmpt5 xmpca xmpcb xmpfr xmpf )
-set ndevs = ( xmn3 xmn4 xmnc3 xmnc4 xmnfr xmnf xmnt1 )
-set vdevs = ( xmn1 xmn2 )
+set pdevs = ( xmpt1 xmpt5 xmpca xmpcb xmpfr xmpf xmal1 xmal2 xmbs1 )
+set ndevs = ( xmn3 xmn4 xmnc3 xmnc4 xmnfr xmnf xmnt1 xmat xmb1 xmb2 xmbt1 )
+set vdevs = ( xmn1 xmn2 xma1 xma2 )
 set pmod = msky130_fd_pr__pfet_g5v0d10v5
 set nmod = msky130_fd_pr__nfet_g5v0d10v5
 set vmod = msky130_fd_pr__nfet_05v0_nvt
