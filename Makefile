@@ -9,6 +9,10 @@ all: test
 
 # Trim a typical part and print its transfer and tracking error
 demo: layout
+	@$(PYTHON) -c 'import tomllib; cells = tomllib.load(open("$(CONFIG)", "rb")).get("cell", []); \
+	print("demo: simulating", ", ".join(c["name"] for c in cells if c.get("layout")) or "no block", \
+	"from their extracted layouts and the other blocks from their schematics, at tt"); \
+	print("demo: tracking_25k and thd_25k are stretch rows, printed and gating nothing")'
 	signoff sim $(CONFIG) fullscale zeroscale transfer --corner tt --samples 0 --out $(OUT)/demo
 
 # Install the Python packages the tests import

@@ -3,6 +3,9 @@
 * the push-pull output and X. Both probe sources are zero in the operating point, so the loop
 * is never opened. Keep the instances and wire loads equal to ip/bazvi.sp.
 * loop_gt<code>_vin<level>.txt holds each case's loop gain magnitude and phase, for the datasheet plot.
+* The integrator makes the loop type 2 below crossover. Its zero fz is read where the loop's phase
+* rises back through -135 degrees below crossover; the higher poles' lag is included there, so fz
+* reads a little high, and the idle crossover's ratio to it a little low.
 
 .include harness_io.sp
 .include harness_pins.sp
@@ -36,6 +39,10 @@ set num_threads=1
 save v(xpp) v(x) i(vstb)
 let pm_worst = 1000
 let ugf_lowest = 1e12
+let pm_zero_worst = 1000
+let pm_full_worst = 1000
+let fz_highest = 0
+let ratio_lowest = 1e12
 foreach code 0 1
   foreach level 1.0 1.5 2.0
     * Inject a voltage in series, then a current into X
@@ -69,6 +76,28 @@ foreach code 0 1
     if pm < pm_worst
       let pm_worst = pm
     end
+
+    * Split the margin at zero and full scale, and read the zero at idle
+    if $level = 1.5
+      if pm < pm_zero_worst
+        let pm_zero_worst = pm
+      end
+      meas ac fz when loop_phase=-135 rise=last from=1e3 to=ugf
+      let fz_khz = fz/1e3
+      let fz_ratio = ugf/fz
+      print fz_khz
+      print fz_ratio
+      if fz > fz_highest
+        let fz_highest = fz
+      end
+      if fz_ratio < ratio_lowest
+        let ratio_lowest = fz_ratio
+      end
+    else
+      if pm < pm_full_worst
+        let pm_full_worst = pm
+      end
+    end
     if ugf < ugf_lowest
       let ugf_lowest = ugf
     end
@@ -76,7 +105,15 @@ foreach code 0 1
 end
 let pm_deg = pm_worst
 let ugf_lowest_khz = ugf_lowest/1e3
+let pm_zero_deg = pm_zero_worst
+let pm_full_deg = pm_full_worst
+let fz_khz = fz_highest/1e3
+let fz_ratio = ratio_lowest
 print pm_deg
 print ugf_lowest_khz
+print pm_zero_deg
+print pm_full_deg
+print fz_khz
+print fz_ratio
 .endc
 .end

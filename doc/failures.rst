@@ -124,6 +124,59 @@ both rows at ss_cold needs about three times today's f_u at idle, so about three
 idle current and amplifier current, which the 60 uA quiescent limit does not allow, or a
 second integrator in the loop.
 
+Type-2 loop
+-----------
+
+The four attempts above leave the residue set by the loop's delay through crossover, so the
+loop was made type 2: an integrating path beside the input pair (ip/bazvi_amp.sp). Each
+attempt below was run as the transfer and stability benches, trimmed, with the mirror, the
+gain string and the DAC extracted. The figures of the attempts come from single-bench runs
+(``signoff sim signoff/bazvi.toml transfer stability --corner C --samples 0``); the kept
+design's come from the whole run that the README names.
+
+1. Integrator with C_I = 0.29 pF and an aux pair of w = 8 l = 4, fz about 90 kHz at tt. The
+   loop gain at 25 kHz rose from 25.6 to 37.5 dB at tt, and the fitted delay fell from 0.16 to
+   0.006 us, but the residue fell only from 1.56 to 1.37 uA at tt and from 2.51 to 2.40 uA at
+   ff_rhigh (THD -40.9 to -43.7 dB and -37.2 to -38.4 dB). phase_margin fell to 55.2 degrees
+   at ss_cold, full scale. Cause: the residue is now the crossover of the class-AB halves
+   itself, a lag of about 70 ns at each zero crossing followed by a ring at about fz, which
+   the integrator is too slow to follow. Kept as the base, with the margin won back below.
+2. Twice the zero (C_I halved). The residue at tt fell to 1.13 uA and THD to -46.2 dB, but
+   phase_margin fell to 54.8 degrees at tt. Adding a half (15 pF in all) or the whole of the
+   coupling MIM again gave 55.9 and 56.6 degrees at tt with 1.06 and 0.99 uA. Dropped, since
+   the ratio of the idle crossover to fz falls under 4 at ff_hot and the margin has no room
+   left at ss_cold.
+3. Four times the zero with 20 pF of coupling. The residue at tt fell to 0.81 uA and THD to
+   -49.8 dB, but phase_margin fell to 52.6 degrees (idle and full scale alike, since the zero
+   nears the idle crossover). Dropped.
+
+Kept: C_I = 0.31 pF, fz 81 kHz at tt (58 kHz at ff_rhigh), an aux pair of w = 4 l = 4, which
+gained 0.5 degrees at full scale for its smaller gate on X, and 15 pF of coupling, which gained
+1.1 degrees. The smaller main-pair degeneration that a longer resistor would give bought
+0.6 degrees for 5 % of idle crossover and was not kept. Degeneration of the push-pull and
+output units was not tried, since the schematic run at ff_rhigh keeps 62.4 degrees at full
+scale without it. tracking_25k and thd_25k stay missed at most corners, and pending: raising
+fz until the crossover ring falls under 1 uA costs the 55 degrees that the loop needs at full
+scale, and the crossover lag falls only with the idle gm of the halves, which the quiescent
+limit holds.
+
+- The first wind-up control latched the integrator's wake-up state in a set-reset latch and
+  opened the aux output with a switch while the aux pair was out of its linear range. The
+  operating point failed to converge (gmin and source stepping both failed), and the transient
+  start that ngspice fell back to left the trim's DC point 0.46 V off at VIN = 1.0 V (span
+  276.9 uA at the nominal codes, which the solver refused). Cause: a latch, and a switch that
+  parks or isolates C_I, each make the DC solution depend on a state that the solver itself
+  decides. Fix: the wake-up state is a charge set by PD and cleared when the aux pair first
+  comes into range, it only rests C_I on its balance point, and the aux output drives C_I at
+  all times, with native diodes clamping it within about 0.4 V of the balance point. The aux
+  output therefore does not open while the main pair is out of its linear range, and the
+  clamp alone bounds the wind-up; overdrive_recovery measures what that leaves.
+- The integrator path costs 1.9 uA of supply at tt (47.9 against 46.0 uA at full DAC code) and
+  2.2 uA at ss with low resistors (58.3 against 56.1 uA). No cut elsewhere pays for it yet:
+  the fold sources set the floating pair's current and so the push-pull idle, and the bias
+  legs each hold a margin that a smaller current would take. quiescent and quiescent_corners
+  stay met.
+
 Bias
 ----
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots
 
-Writes seven PNGs into doc/ from the run folders of one sign-off run, either the folder that
+Writes eight PNGs into doc/ from the run folders of one sign-off run, either the folder that
 `signoff run signoff/bazvi.toml` leaves (build/signoff/bazvi) or one that
 `signoff sim signoff/bazvi.toml ... --out DIR` leaves. Both hold spec/<bench>/<case>/.
 
@@ -11,6 +11,7 @@ Writes seven PNGs into doc/ from the run folders of one sign-off run, either the
 | doc/tracking.png | transfer | sine.txt | 25 kHz residue after fitting gain, offset and delay, against VIN |
 | doc/settling.png | settle | settle_gt0.txt | the 1.0 to 1.1 V step at GT = 0, the slowest at most corners |
 | doc/loop.png | stability | loop_gt*_vin*.txt, run.log | loop gain and phase of each corner's lowest-margin case |
+| doc/bode.png | stability | loop_gt*_vin*.txt, run.log | loop gain at idle and at full scale, tt and ff_rhigh, with the integrator's zero |
 | doc/noise.png | noise | noise_spectrum.txt, run.log | output noise current density |
 | doc/wake.png | wake | wake_1v0.txt, wake_2v0.txt, post.log | IOUT after PD falls: held power-down, 0.5 us pulse |
 | doc/channel.png | channel | channel.txt, post.log | IOUT after SEL0 rises (VIN0 to VIN1) and falls (back to VIN0) |
@@ -80,6 +81,7 @@ LOAD_OHM = 5e3
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED_AGREEMENT = 1e-4
 PM_AGREEMENT_DEG = 0.1
+BODE_CORNERS = ("tt", "ff_rhigh")
 NOISE_AGREEMENT = 0.02
 
 
@@ -275,6 +277,37 @@ def loop_data(spec):
     return data
 
 
+def bode_data(spec):
+    """At tt and ff_rhigh: the idle loop (GT 0, VIN 1.5 V) and the lowest-margin full-scale loop.
+
+    Rows are (case, label, frequency, gain in dB, phase, PM, UGF, fz), fz being the deck's zero.
+    """
+    data = []
+    found = {case.corner: case for case in cases(spec, "stability") if case.corner in BODE_CORNERS and case.temp is None and case.vdd is None}
+    missing = [corner for corner in BODE_CORNERS if corner not in found]
+    if missing:
+        raise PlotError(f"{spec / 'stability'} has no case at {', '.join(missing)}")
+    for corner in BODE_CORNERS:
+        case = found[corner]
+        with reading(case):
+            fz = printed(case.file("run.log"), "fz_khz")
+            loops = {}
+            for code in ("0", "1"):
+                for level in ("1.0", "1.5", "2.0"):
+                    columns = measure.read_columns(case.file(f"loop_gt{code}_vin{level}.txt"), ["mag", "phase"])
+                    frequency, magnitude, phase = columns["time"], columns["mag"], columns["phase"]
+                    ugf, phase_at = crossover(frequency, magnitude, phase)
+                    loops[code, level] = (180 + phase_at, frequency, 20 * np.log10(magnitude), phase, ugf)
+            # Take the idle loop at GT 0 and the full-scale loop with least margin
+            idle = loops["0", "1.5"]
+            full_key = min((key for key in loops if key[1] != "1.5"), key=lambda key: loops[key][0])
+            full = loops[full_key]
+            gt = 31 if full_key[0] == "1" else 0
+            data.append((case, "idle, GT 0, VIN 1.5 V", *idle[1:4], idle[0], idle[4], fz[0]))
+            data.append((case, f"full scale, GT {gt}, VIN {full_key[1]} V", *full[1:4], full[0], full[4], None))
+    return data
+
+
 def noise_data(spec):
     """Per case: frequency, output noise density in pA/sqrt(Hz) and the printed total in nA."""
     data = []
@@ -464,6 +497,29 @@ def plot_loop(data, style, path, footer):
     finish(fig, path, footer)
 
 
+def plot_bode(data, style, path, footer):
+    fig, (top, bottom) = figure(2, 1, sharex=True)
+    # Draw idle solid and full scale dashed, each corner in its own colour
+    for case, label, frequency, gain_db, phase, pm, ugf, fz in data:
+        line = {"color": style[case.label]["color"], "linestyle": "-" if fz is not None else "--"}
+        text = f"{case.label}, {label}: PM {pm:.1f} deg at {ugf / 1e6:.2f} MHz"
+        if fz is not None:
+            text += f", fz {fz:.0f} kHz"
+            bottom.axvline(fz * 1e3, color=line["color"], linewidth=0.6, linestyle=":")
+        top.semilogx(frequency, gain_db, **line, linewidth=1.1, label=text)
+        bottom.semilogx(frequency, phase, **line, linewidth=1.1)
+        bottom.plot([ugf], [pm - 180], "o", color=line["color"], markersize=3.5)
+    top.axhline(0, color="0.5", linewidth=0.6)
+    bottom.axhline(-180, color="0.5", linewidth=0.6)
+    top.set_ylabel("Loop gain (dB)", fontsize=8)
+    bottom.set_ylabel("Phase (deg)", fontsize=8)
+    bottom.set_xlabel("Frequency (Hz)", fontsize=8)
+    top.set_title("Type-2 loop at idle and full scale (dots: crossover, dotted: fz)", fontsize=9)
+    handles, labels = top.get_legend_handles_labels()
+    bottom.legend(handles, labels, fontsize=6, loc="lower left")
+    finish(fig, path, footer)
+
+
 def plot_noise(data, style, path, footer):
     fig, axis = figure()
     for case, frequency, density, total in data:
@@ -532,6 +588,7 @@ PLOTS = {
     "tracking": ("transfer", tracking_data, plot_tracking),
     "settling": ("settle", settling_data, plot_settling),
     "loop": ("stability", loop_data, plot_loop),
+    "bode": ("stability", bode_data, plot_bode),
     "noise": ("noise", noise_data, plot_noise),
     "wake": ("wake", wake_data, plot_wake),
     "channel": ("channel", channel_data, plot_channel),
