@@ -12,6 +12,10 @@ from bazvi.trim import VIN_HIGH, VIN_LOW, Reading, TrimRefused, gt_pins, solve, 
 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_TEMP, TRIM_VDD = 27, 3.3
+# Ideal transfer: 200 uA/V about the 1.5 V reference
+IDEAL_SLOPE, IDEAL_CENTRE = 200e-6, 1.5
+# Hold a recovered IOUT within 2 uA of its running value, and to half the ideal magnitude
+LEVEL_BAND, LEAST_SHARE = 2e-6, 0.5
 TRIM_PAIRS = 8
 # Start every control block on one thread, printing ten digits
 RUN_SETTINGS = ["set num_threads=1", "set numdgt=10"]
@@ -154,6 +158,23 @@ def recovery_or_bound(label, time, signal, edge, stop, band, final_span):
     value, late = measure.recovery_in_window(time, signal, edge, stop, band, final_span)
     if late:
         say(f"{label}: {late}; reporting the window as a lower bound")
+    return value
+
+
+def ideal_iout(vin):
+    """IOUT of the ideal converter at input vin."""
+    return IDEAL_SLOPE * (vin - IDEAL_CENTRE)
+
+
+def recovery_to_level_or_bound(label, time, iout, edge, stop, band, final_span, running, vin):
+    """measure.recovery_to_level's figure for IOUT at input vin, against its running value; a bound is said here.
+
+    IOUT must settle within LEVEL_BAND of running and to at least LEAST_SHARE of the ideal magnitude at vin.
+    """
+    least = LEAST_SHARE * abs(ideal_iout(vin))
+    value, reason = measure.recovery_to_level(time, iout, edge, stop, band, final_span, running, LEVEL_BAND, least)
+    if reason:
+        say(f"{label}: {reason}; reporting the window as a lower bound")
     return value
 
 

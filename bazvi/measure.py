@@ -226,6 +226,41 @@ def start_time(time, vdd, iout, floor, crossing=0.97, band=0.01, settled_share=0
     return float(done - ready)
 
 
+def settled_value(time, signal, span):
+    """Mean of the signal over the last span of the record.
+
+    The mean is taken by the trapezoid rule, since the record's steps are uneven.
+    """
+    time, signal = _arrays(time, signal, least=2)
+    _times(time)
+    if not span > 0:
+        raise MeasureError("the settled span must be positive")
+    tail = time >= time[-1] - span
+    if np.count_nonzero(tail) < 2:
+        raise MeasureError("fewer than two samples in the settled span")
+    return float(np.trapezoid(signal[tail], time[tail]) / (time[tail][-1] - time[tail][0]))
+
+
+def steady_level(time, signal, start, stop, band):
+    """Mean of the signal from start to stop, where it must stay within a band of width band.
+
+    A signal that moves by more than band over the span gives no level and raises.
+    """
+    time, signal = _arrays(time, signal)
+    _times(time)
+    if not band > 0:
+        raise MeasureError("the band must be positive")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"span {start} to {stop} s outside the record {time[0]} to {time[-1]} s")
+    span = (time >= start) & (time <= stop)
+    if np.count_nonzero(span) < 2:
+        raise MeasureError(f"fewer than two samples from {start} to {stop} s")
+    moved = float(np.ptp(signal[span]))
+    if moved > band:
+        raise MeasureError(f"the signal moves by {moved:.4g} from {start:.4g} to {stop:.4g} s, more than {band:.4g}")
+    return float(np.trapezoid(signal[span], time[span]) / (time[span][-1] - time[span][0]))
+
+
 def recovery_time(time, signal, edge, band, final_span, settled_share=0.8):
     """Time from an edge until the signal stays within an absolute band of its settled value.
 
@@ -239,11 +274,7 @@ def recovery_time(time, signal, edge, band, final_span, settled_share=0.8):
     if not time[0] <= edge < time[-1] - final_span:
         raise MeasureError(f"edge at {edge} s leaves no settled span in the window {time[0]} to {time[-1]} s")
     bound = float(time[-1] - edge)
-    tail = time >= time[-1] - final_span
-    if np.count_nonzero(tail) < 2:
-        raise MeasureError("fewer than two samples in the settled span")
-    # Average the settled span by the trapezoid rule, since the record's steps are uneven
-    settled = float(np.trapezoid(signal[tail], time[tail]) / (time[tail][-1] - time[tail][0]))
+    settled = settled_value(time, signal, final_span)
     outside = np.nonzero((np.abs(signal - settled) > band) & (time >= edge))[0]
     if outside.size == 0:
         return 0.0
@@ -271,6 +302,30 @@ def recovery_in_window(time, signal, edge, stop, band, final_span, lead=1e-6):
         return recovery_time(time[window], signal[window], edge, band, final_span), None
     except NotStarted as late:
         return late.bound, str(late)
+
+
+def recovery_to_level(time, signal, edge, stop, band, final_span, running, level_band, least, lead=1e-6):
+    """recovery_in_window's figure, held to the level that the signal must recover to, and the reason if it is a bound.
+
+    The settled value, the mean over the window's last final_span, must lie within level_band of running (the
+    value that the same input gives while running) and be at least least in magnitude. A signal that settles
+    anywhere else, or has not settled by stop, gives the window after the edge, a lower bound.
+    """
+    if not np.isfinite(running):
+        raise MeasureError(f"running value {running} is not a number")
+    if not level_band > 0 or not least >= 0:
+        raise MeasureError("the level band must be positive and the least magnitude not negative")
+    value, late = recovery_in_window(time, signal, edge, stop, band, final_span, lead)
+    # Take the settled value over the same span as recovery_time
+    time, signal = _arrays(time, signal)
+    window = (time >= edge - lead) & (time <= stop)
+    bound = float(time[window][-1] - edge)
+    settled = settled_value(time[window], signal[window], final_span)
+    if abs(settled - running) > level_band:
+        return bound, f"settled at {settled:.4g}, {abs(settled - running):.3g} from the running value {running:.4g}"
+    if abs(settled) < least:
+        return bound, f"settled at {settled:.4g}, less in magnitude than {least:.4g}"
+    return value, late
 
 
 def peak_deviation(time, signal, period, points=4096):

@@ -5,9 +5,10 @@ import math
 import numpy as np
 import pytest
 
-from bazvi.bench import recovery_or_bound
+from bazvi.bench import ideal_iout, recovery_or_bound, recovery_to_level_or_bound
 from bazvi.measure import (MeasureError, NotStarted, full_scale_error, harmonic_distortion, inl, largest_change,
-                           peak_deviation, read_columns, recovery_in_window, recovery_time, settling_time, start_time, tracking_error,
+                           peak_deviation, read_columns, recovery_in_window, recovery_time, recovery_to_level,
+                           settled_value, settling_time, start_time, steady_level, tracking_error,
                            tracking_residue, worst)
 
 # Worst picks
@@ -432,3 +433,129 @@ def test_peak_deviation_of_a_sine():
     assert peak_deviation(time, later, 40e-6) > 1e-6
     with pytest.raises(MeasureError):
         peak_deviation(time[:3000], signal[:3000], 40e-6)
+
+
+# Recovery to the running level
+
+
+def test_settled_value_and_steady_level_known():
+    # The tail of a settled exponential is its final value; a flat span with 0.4 uA of ripple is its mean.
+    time, signal = exponential_recovery(-200e-6, -100e-6, 1e-6)
+    assert settled_value(time, signal, 5e-6) == pytest.approx(-100e-6, rel=1e-9)
+    ripple = -100e-6 + 0.2e-6 * np.sin(2 * np.pi * time / 1e-6)
+    assert steady_level(time, ripple, 60e-6, 70e-6, 1e-6) == pytest.approx(-100e-6, abs=1e-9)
+
+
+def test_steady_level_refuses_a_moving_or_garbled_span():
+    time, signal = exponential_recovery(-200e-6, -100e-6, 1e-6)
+    # The recovery itself moves by 100 uA
+    with pytest.raises(MeasureError):
+        steady_level(time, signal, 9e-6, 15e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        steady_level(time, signal, 70e-6, 90e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        steady_level(time, signal, 70e-6, 60e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        steady_level(time, signal, 60e-6, 70e-6, 0.0)
+    with pytest.raises(MeasureError):
+        steady_level(time, np.full_like(time, math.nan), 60e-6, 70e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        settled_value(time, signal, 0.0)
+
+
+def test_recovery_to_level_known_answer():
+    # From -200 uA to -100 uA with tau = 2 us: the 1 uA band is entered at 2 us x ln(100) = 9.21 us.
+    time, signal = exponential_recovery(-200e-6, -100e-6, 2e-6)
+    for running in (-100e-6, -101.5e-6, -98.5e-6):
+        value, reason = recovery_to_level(time, signal, 10e-6, 80e-6, 1e-6, 5e-6, running, 2e-6, 50e-6)
+        assert reason is None and value == pytest.approx(2e-6 * math.log(100), rel=2e-3)
+
+
+def test_recovery_to_level_bounds_a_dead_record():
+    # Running at -100 uA, then 0 after the edge: timed against its own tail it reads 0 us
+    time, _ = exponential_recovery(0.0, 0.0, 1e-6)
+    dead = np.where(time < 10e-6, -100e-6, 0.0)
+    assert recovery_in_window(time, dead, 10e-6, 80e-6, 1e-6, 5e-6) == (0.0, None)
+    # Held to its running level, it reads the window after the edge
+    value, reason = recovery_to_level(time, dead, 10e-6, 80e-6, 1e-6, 5e-6, -100e-6, 2e-6, 50e-6)
+    assert value == pytest.approx(70e-6) and "running value" in reason
+    # A dead reference as well leaves the least magnitude to catch it
+    value, reason = recovery_to_level(time, dead, 10e-6, 80e-6, 1e-6, 5e-6, 0.3e-6, 2e-6, 50e-6)
+    assert value == pytest.approx(70e-6) and "less in magnitude" in reason
+
+
+@pytest.mark.parametrize("final", [-95e-6, -97.5e-6, -102.5e-6, 100e-6])
+def test_recovery_to_level_bounds_a_wrong_level(final):
+    # Settles quickly, but more than 2 uA from the running -100 uA
+    time, signal = exponential_recovery(-200e-6, final, 1e-6)
+    assert recovery_in_window(time, signal, 10e-6, 80e-6, 1e-6, 5e-6)[1] is None
+    value, reason = recovery_to_level(time, signal, 10e-6, 80e-6, 1e-6, 5e-6, -100e-6, 2e-6, 50e-6)
+    assert value == pytest.approx(70e-6) and "running value" in reason
+
+
+def two_windows(first_tau, second_tau, second_final=100e-6):
+    # -100 uA to -100 uA through a dip at 10 us, then to second_final at 45 us
+    time = np.arange(0, 80e-6 + 5e-9, 10e-9)
+    first = -100e-6 - 100e-6 * np.exp(-np.clip(time - 10e-6, 0, None) / first_tau)
+    second = (second_final + 100e-6) * (1 - np.exp(-np.clip(time - 45e-6, 0, None) / second_tau))
+    signal = np.where(time < 10e-6, -100e-6, first) + np.where(time < 45e-6, 0.0, second)
+    windows = {"first": (10e-6, 45e-6, -100e-6), "second": (45e-6, 80e-6, 100e-6)}
+    return time, signal, windows
+
+
+@pytest.mark.parametrize("first_tau, second_tau, slower",
+                         [(1e-6, 2e-6, "second"), (2e-6, 1e-6, "first")])
+def test_recovery_to_level_worst_of_two_windows_in_both_orders(first_tau, second_tau, slower):
+    # A 100 uA dip takes tau x ln(100) to enter the band, a 200 uA step tau x ln(200)
+    time, signal, windows = two_windows(first_tau, second_tau)
+    expected = {"first": first_tau * math.log(100), "second": second_tau * math.log(200)}
+    figures = {}
+    for name, (edge, stop, running) in windows.items():
+        figures[name], reason = recovery_to_level(time, signal, edge, stop, 1e-6, 5e-6, running, 2e-6, 50e-6)
+        assert reason is None and figures[name] == pytest.approx(expected[name], rel=2e-3)
+    assert worst(figures) == (slower, pytest.approx(expected[slower], rel=2e-3))
+
+
+@pytest.mark.parametrize("dead", ["first", "second"])
+def test_recovery_to_level_worst_picks_a_dead_window_in_either_place(dead):
+    # The dead window settles to 0 against a running 100 uA; it reads its whole window, 35 us
+    time, signal, windows = two_windows(1e-6, 1e-6, second_final=-100e-6 if dead == "second" else 100e-6)
+    if dead == "first":
+        signal = np.where((time >= 10e-6) & (time < 45e-6), 0.0, signal)
+        windows["first"] = (10e-6, 45e-6, -100e-6)
+    else:
+        windows["second"] = (45e-6, 80e-6, 100e-6)
+    figures = {name: recovery_to_level(time, signal, edge, stop, 1e-6, 5e-6, running, 2e-6, 50e-6)[0]
+               for name, (edge, stop, running) in windows.items()}
+    assert worst(figures) == (dead, pytest.approx(35e-6))
+
+
+def test_recovery_to_level_refuses_garbled_input():
+    time, signal = exponential_recovery(-200e-6, -100e-6, 1e-6)
+    cases = [
+        (time, np.full_like(time, math.nan), -100e-6, 2e-6, 50e-6),
+        (time, signal[:-1], -100e-6, 2e-6, 50e-6),
+        (time[::-1], signal, -100e-6, 2e-6, 50e-6),
+        (time, signal, math.nan, 2e-6, 50e-6),
+        (time, signal, -100e-6, 0.0, 50e-6),
+        (time, signal, -100e-6, 2e-6, -1e-6),
+        ([], [], -100e-6, 2e-6, 50e-6),
+    ]
+    for case_time, case_signal, running, level_band, least in cases:
+        with pytest.raises(MeasureError):
+            recovery_to_level(case_time, case_signal, 10e-6, 80e-6, 1e-6, 5e-6, running, level_band, least)
+    # A window that leaves no settled span is an error, not a bound
+    with pytest.raises(MeasureError):
+        recovery_to_level(time, signal, 10e-6, 12e-6, 1e-6, 5e-6, -100e-6, 2e-6, 50e-6)
+
+
+def test_recovery_to_level_or_bound_holds_half_the_ideal_magnitude(capsys):
+    assert ideal_iout(1.0) == pytest.approx(-100e-6) and ideal_iout(2.0) == pytest.approx(100e-6)
+    # Settled at +40 uA at 2.0 V, and so running: under half of 100 uA, so the window
+    time, signal = exponential_recovery(0.0, 40e-6, 1e-6)
+    value = recovery_to_level_or_bound("overdrive", time, signal, 10e-6, 50e-6, 1e-6, 5e-6, 40e-6, 2.0)
+    assert value == pytest.approx(40e-6) and "overdrive: " in capsys.readouterr().err
+    # At +60 uA it is the recovery time, said nowhere
+    time, signal = exponential_recovery(0.0, 60e-6, 1e-6)
+    value = recovery_to_level_or_bound("overdrive", time, signal, 10e-6, 50e-6, 1e-6, 5e-6, 60e-6, 2.0)
+    assert value == pytest.approx(1e-6 * math.log(60), rel=2e-3) and capsys.readouterr().err == ""

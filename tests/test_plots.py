@@ -46,6 +46,9 @@ def wake_case(folder, slow):
         pulse = time >= 85.1e-6
         iout[pulse] = settle(time[pulse], 85.55e-6, 0.0, level, 3e-6 * slow, 1e-6 * slow)
         write_wave(folder / f"wake_{name}.txt", time, iout)
+        # Run at the same level from the operating point, the reference
+        run = np.arange(0, 4e-6 + STEP / 2, STEP)
+        write_wave(folder / f"wake_run_{name}.txt", run, np.full_like(run, level))
     post("wake", folder)
 
 
@@ -57,6 +60,9 @@ def channel_case(folder, slow):
     back = time >= 35e-6
     iout[back] = settle(time[back], 35e-6, 100e-6, -100e-6, 0.1e-6, 0.5e-6 * slow)
     write_wave(folder / "channel.txt", time, iout)
+    # Run on channel 1 from the operating point, the reference
+    run = np.arange(0, 4e-6 + STEP / 2, STEP)
+    write_wave(folder / "channel_run_ch1.txt", run, np.full_like(run, 100e-6))
     post("channel", folder)
 
 
