@@ -796,11 +796,14 @@ Untrimmed part
     mismatch samples at tt, in the run above.
 
 Planted faults
-    The sign-off run plants three circuit faults, each in a copy, and must see a row fail: the
+    The sign-off run plants four circuit faults, each in a copy, and must see a row fail: the
     start-up injector's gate on VDD (caught by startup), the start-up's injection path left
-    ungated in power-down (caught by powerdown_current), and the coupling capacitors wired from
-    GP to X as a textbook Miller capacitor (caught by phase_margin). All three were caught in
-    the run above. The third also moves the model: the amplifier block's phase at 25 kHz turns
+    ungated in power-down (caught by powerdown_current), the coupling capacitors wired from
+    GP to X as a textbook Miller capacitor (caught by phase_margin), and the bias block's PD
+    inverter with its PMOS gate on the core node pa, which powers up and runs but stays asleep
+    after every power-down (caught by wake_up). The first three were caught in the run above.
+    The fourth postdates it: on a patched copy at tt, wake_up reads its 74.45 us window against
+    50 us, where the wake figure without the level check read 0 us. The third also moves the model: the amplifier block's phase at 25 kHz turns
     into a lead of 0.8 to 1.1 us, and the model's 25 kHz residue at tt rises from 1.65 to
     18.8 uA (``signoff sim signoff/bazvi.toml model --corner tt`` on a patched copy at commit
     224acad, before the 1/R bias). Each drawn block's configuration plants one connectivity
