@@ -94,6 +94,7 @@ NOT_EVALUATED = {
     "powerdown_current": "as quiescent, and the model has no power-down",
     "powerdown_output": "the model has no power-down",
     "channel_switch": "the model has no multiplexer and no step response of the loop",
+    "overdrive_recovery": "the model has no multiplexer and no large-signal recovery of the loop",
     "channel_crosstalk": "the model has no multiplexer",
     "channel_select": "the model has no multiplexer",
     "amp_headroom": "the model holds no device operating points",
