@@ -171,8 +171,16 @@ limit holds.
   all times, with native diodes clamping it within about 0.4 V of the balance point. The aux
   output therefore does not open while the main pair is out of its linear range, and the
   clamp alone bounds the wind-up; overdrive_recovery measures what that leaves.
-- The integrator path costs 1.9 uA of supply at tt (47.9 against 46.0 uA at full DAC code) and
-  2.2 uA at ss with low resistors (58.3 against 56.1 uA). No cut elsewhere pays for it yet:
+- overdrive_recovery read 15.9 us at tt before the integrator and 19.1 us with it, against
+  10 us. Cause: with VIN0 at VDD the loop pulls both push-pull gates to about 6 mV, and after
+  the switch back the fold slews GP up at about 0.15 V/us for some 13 us before the PMOS half
+  lets go; the integrator's clamp adds its own unwinding. Fix: an NMOS follower holds GP above
+  a replica's level, one push-pull VSG at 10 uA a unit below VDD, so GN stays near its running
+  level through the floating NMOS too. The row then reads 4.9 to 7.0 us over the five corners
+  (signoff sim overdrive at each corner), and IOUT peaks at 236 uA in the overdrive instead of
+  303 uA. The clamp costs 0.4 uA.
+- The integrator path and the clamp cost 2.3 uA of supply at tt (48.3 against 46.0 uA at full
+  DAC code) and 2.7 uA at ss with low resistors (58.8 against 56.1 uA). No cut elsewhere pays for it yet:
   the fold sources set the floating pair's current and so the push-pull idle, and the bias
   legs each hold a margin that a smaller current would take. quiescent and quiescent_corners
   stay met.

@@ -144,6 +144,22 @@ XCB10 GP GN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB11 GP GN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCB12 GP GN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
+* Clamp GP above the level of twice the full-scale current
+* An input driven past the range pulls both gates to VSS, and the fold then
+* needs some 13 us to slew GP back up; the clamp keeps GP, and through the
+* floating NMOS GN, near their running levels. r1 sits one push-pull VSG at
+* 10 uA a unit below VDD, and XMGC starts to conduct as GP falls past it.
+* Replica w=0.75 l=16: 1/40 of the push-pull unit's W at 0.25 uA
+XMGR r1 r1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=16 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* Sink 0.375 uA from r1, half an NMOS unit
+XMGK r1 n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=16 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* Feed the level-shift diode, 0.1 uA
+XMGS r2 IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Diode w=2 l=2 lifts r2 one VGS above r1; the clamp, five times wider,
+* conducts from just below r1 and holds GP within about 0.15 V at 6 uA
+XMGD r2 r2 r1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGC VDD r2 GP VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * Copy the push-pull units for the references and the sinks on n1
 * The tail and both PMOS-side sinks copy n1, so they are drawn in whole
 * NMOS units: any other geometry would move their currents with the unit.
@@ -248,6 +264,8 @@ Cw_outb outb VSS 2f
 Cw_inr inr VSS 2f
 Cw_wk wk VSS 2f
 Cw_wakeb wakeb VSS 3f
+Cw_r1 r1 VSS 3f
+Cw_r2 r2 VSS 3f
 * Coupling MIM bottom plate to the substrate
 Cw_cb GN VSS 150f
 .ends bazvi_amp
