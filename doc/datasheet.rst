@@ -43,9 +43,12 @@ IOUT:
     IOUT = 20 ((V(X) - VREF) / R(GT) + z x 25 nA),   R(GT) = 82 kohm + GT x 1.4 kohm (nominal sheet)
 
 IOUT is positive out of the pin. The amplifier's dominant pole sits at the push-pull gates, with
-10 pF of MIM between them, so almost no capacitance is left at X and IOUT lags VIN by 0.1 to
-0.3 us. The class-AB loop holds each half at 0.75 uA at zero output (tt) and lets the
-conducting half take the signal. The amplifier's bias and that idle come from a current that
+15 pF of MIM between them, so almost no capacitance is left at X. A small integrating path
+beside the input pair makes the loop type 2 below its crossover: the first stage reads
+gm1 (1 + wz/s), with its zero fz near 81 kHz at tt and at least six times below the idle
+crossover at every corner, which raises the loop gain at 25 kHz about four times. The class-AB
+loop holds each half at 0.75 uA at zero output (tt) and lets the conducting half take the
+signal. The amplifier's bias and that idle come from a current that
 goes as 1/R, so the supply current stays within 60 uA at every corner.
 
 .. list-table:: Blocks
@@ -67,7 +70,9 @@ goes as 1/R, so the supply current stays within 60 uA at every corner.
    * - Amplifier
      - ``ip/bazvi_amp.sp``
      - Native-NMOS folded-cascode input with a translinear class-AB drive of the push-pull
-       gates GP and GN; PD clamps GP to VDD and GN to VSS
+       gates GP and GN, an integrating path beside the input pair that makes the loop type 2
+       (clamped, and held at its balance point from power-down until the loop closes), and a
+       clamp that holds GP above twice the full-scale level; PD clamps GP to VDD and GN to VSS
    * - Mirror
      - ``ip/bazvi_mirror.sp``, ``layout/bazvi_mirror.py``
      - Push-pull units into X and two 1:20 cascoded copies into IOUT; drawn, and simulated
@@ -715,6 +720,9 @@ named above; each names its run in its footer.
 
 .. image:: loop.png
    :alt: loop gain and phase
+
+.. image:: bode.png
+   :alt: loop gain at idle and at full scale, tt and ff_rhigh, with the integrator's zero
 
 .. image:: noise.png
    :alt: output noise density

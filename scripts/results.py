@@ -84,6 +84,13 @@ def read_table(folder):
     return rows
 
 
+def in_words(where):
+    """A case as signoff names it, with its temperature and supply in words: "ss_cold at 70 C"."""
+    where = re.sub(r"\btemp=(-?[\d.]+)", r"at \1 C", where)
+    where = re.sub(r"\bvdd=([\d.]+)", r"at \1 V", where)
+    return where.replace(" C at ", " C and ").replace(" C sample", " C, sample")
+
+
 def rows_of(folder):
     """(name, limit, worst, unit, where, source, status) for each spec row, in the report's order."""
     report = read_report(folder)
@@ -115,7 +122,7 @@ def rows_of(folder):
         source = {"schematic": CONVERTER}.get(source, source) if source else "layout"
         if name == "model_agreement":
             source = f"model against {CONVERTER}"
-        rows.append((name, limit, worst, row["Where"] or "-", source,
+        rows.append((name, limit, worst, in_words(row["Where"]) or "-", source,
                      word + (" (stretch)" if stretch else "")))
     return report["verdict"], rows
 

@@ -79,3 +79,11 @@ def test_unread_status_fails(tmp_path):
 def test_missing_report_fails(tmp_path):
     with pytest.raises(results.ResultsError, match="cannot read"):
         results.rows_of(tmp_path)
+
+
+def test_cases_name_their_temperature_and_supply_in_words():
+    print("naming signoff's cases in words")
+    assert results.in_words("ss_cold temp=70") == "ss_cold at 70 C"
+    assert results.in_words("tt temp=27 vdd=3.6") == "tt at 27 C and 3.6 V"
+    assert results.in_words("tt temp=0 sample 6") == "tt at 0 C, sample 6"
+    assert results.in_words("tt, mean of 20 samples") == "tt, mean of 20 samples"

@@ -7,6 +7,29 @@ signal current, so the converter idles at about 40 uA where a class-A design of 
 burns 150 uA. A static two-bit code selects one of three sensor inputs, and a power-down pin
 turns the whole converter off between readings.
 
+## Quick start
+
+You need these tools on your PATH, and the SKY130 kit:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off command: it runs every bench at every corner and judges each row; only its last line `SIGNOFF PASS` is signed off |
+| ngspice (45) | every bench |
+| Magic and Netgen | DRC, extraction and LVS of the drawn blocks |
+| KLayout, with its Python module (`$PYTHON_EXE`) | drawing the blocks and KLayout's DRC |
+| Python 3 with `requirements.txt` | the tests, the trim solver, the model and the records |
+| `$PDK_ROOT` | the kit's root, holding `sky130A` |
+
+Then, from the project's root:
+
+| Command | What it prints | Takes |
+|---|---|---|
+| `make demo` | which blocks it simulates extracted, then the trimmed part's full-scale and zero-scale errors and its 25 kHz figures at tt, each row marked met or missed (tracking_25k and thd_25k are stretch rows, which gate nothing) | DEMO_TIME |
+| `make signoff` | every row of the converter at every corner, the planted faults, and the verdict on its last line | SIGNOFF_TIME |
+
+`.ci/run` does what CI does: it installs the packages, runs `make test`, draws the blocks and
+runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+
 ```
   VIN0 -10k-+ bazvi_mux                      gp +--------------------------+
   VIN1 -10k-+ SEL1,SEL0 ---- INP  bazvi_amp  ---| push-pull pair     x20   |
@@ -30,9 +53,24 @@ copies it by 20 into IOUT:
     IOUT = 20 ((V(X) - VREF) / R(GT) + z x 25 nA),   R(GT) = 82 kohm + GT x 1.4 kohm
 
 IOUT is positive out of the pin. The dominant pole sits at the push-pull gates, so almost no
-capacitance is left at X and IOUT lags VIN by 0.1 to 0.3 us. The output mirror, the gain
-string and the DAC are drawn (see Drawn blocks), and every converter row simulates their
-extracted netlists; the multiplexer, the bias and the amplifier are schematics.
+capacitance is left at X. A small integrating path beside the amplifier's input pair makes the
+loop type 2 below its crossover: the first stage reads gm1 (1 + wz/s) with its zero fz near
+81 kHz at tt, at least six times below the idle crossover, so the loop gain at 25 kHz is about
+four times what the input pair alone gives and IOUT lags VIN by only a few ns outside
+crossover. The output mirror, the gain string and the DAC are drawn (see Drawn blocks), and
+every converter row simulates their extracted netlists; the multiplexer, the bias and the
+amplifier are schematics.
+
+### Loop
+
+| Part | What it does |
+|---|---|
+| Input pair | degenerated native pair, folded into the class-AB output branch; gm1 sets the crossover, 0.36 to 0.63 MHz at idle |
+| Integrating path | a weak-inversion native pair charges C_I (0.31 pF), and a long-channel pair from C_I adds its current into the folds; each fold gets its standing current back from a matched source, so the push-pull idle does not move |
+| Integrator clamp | native diodes hold C_I within about 0.4 V of its balance point, which bounds the wind-up of an input beyond the range |
+| Wake-up hold | from power-down until the aux pair first comes into its linear range, C_I rests on its balance point, so a wake-up starts the integrator from zero |
+| Gate clamp | a follower holds GP above the level of twice the full-scale current, so an input driven to VDD recovers within 10 us |
+| Coupling | 15 pF of MIM from GP to GN slows full scale, where one gate is held, without slowing idle |
 
 ## Pins
 
