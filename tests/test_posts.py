@@ -103,3 +103,63 @@ def test_wake_missing_reference_fails(tmp_path):
     (tmp_path / "wake_run_2v0.txt").unlink()
     code, figures, _ = post("wake", tmp_path)
     assert code != 0 and "wake_us" not in figures
+
+
+# Over-range
+
+
+def overrange_case(folder, dead_after_step=False, back_from_0v9_level=0.0):
+    """The over-range sequence with known time constants, and the 2.0 V running reference.
+
+    IOUT runs at 0 at 1.5 V, follows the ideal 200 uA/V elsewhere, and settles after the returns
+    with tau = 1 us (from 2.1 V), 0.5 us (from 0.9 V) and 0.8 us (the full-scale step).
+    """
+    time = np.arange(0, 170e-6 + STEP / 2, STEP)
+    steps = [(0.0, 1.5, 0.0, 0.3e-6), (10e-6, 2.1, 120e-6, 0.3e-6), (30e-6, 1.5, 0.0, 1e-6),
+             (60e-6, 0.9, -120e-6, 0.3e-6), (80e-6, 1.5, back_from_0v9_level, 0.5e-6),
+             (110e-6, 1.0, -100e-6, 0.3e-6), (140e-6, 2.0, 0.0 if dead_after_step else 100e-6, 0.8e-6)]
+    vin, iout = np.empty_like(time), np.zeros_like(time)
+    for edge, level, current, tau in steps:
+        after = time >= edge
+        vin[after] = level
+        iout[after] = settle(time[after], edge, np.interp(edge, time, iout), current, tau)
+    write_columns(folder / "overrange.txt", time, iout, vin)
+    run = np.arange(0, 4e-6 + STEP / 2, STEP)
+    write_columns(folder / "overrange_run_2v0.txt", run, np.full_like(run, 100e-6))
+
+
+def test_overrange_known_answer(tmp_path):
+    # Each return enters the 1 uA band at tau ln(deviation / 1 uA)
+    overrange_case(tmp_path)
+    code, figures, _ = post("overrange", tmp_path)
+    assert code == 0
+    assert figures["back_from_2v1_us"] == pytest.approx(math.log(120), rel=2e-3)
+    assert figures["back_from_0v9_us"] == pytest.approx(0.5 * math.log(120), rel=2e-3)
+    assert figures["step_us"] == pytest.approx(0.8 * math.log(200), rel=2e-3)
+    assert figures["peak_back_from_2v1_ua"] == pytest.approx(120, rel=1e-3)
+    assert figures["peak_step_ua"] == pytest.approx(200, rel=1e-3)
+    assert figures["overshoot_step_ua"] == pytest.approx(0, abs=1e-6)
+    assert figures["iout_run_1v5_ua"] == pytest.approx(0, abs=1e-6)
+    assert figures["iout_run_2v0_ua"] == pytest.approx(100)
+
+
+def test_overrange_dead_or_wrong_level_reads_the_window(tmp_path):
+    # IOUT stuck at 0 after the step reads the 30 us window
+    overrange_case(tmp_path, dead_after_step=True)
+    code, figures, error = post("overrange", tmp_path)
+    assert code == 0 and figures["step_us"] == pytest.approx(30) and "lower bound" in error
+    assert figures["back_from_2v1_us"] == pytest.approx(math.log(120), rel=2e-3)
+    # A return settled 5 uA from the level before the first excursion reads its window too
+    overrange_case(tmp_path, back_from_0v9_level=5e-6)
+    code, figures, error = post("overrange", tmp_path)
+    assert code == 0 and figures["back_from_0v9_us"] == pytest.approx(30) and "lower bound" in error
+
+
+def test_overrange_missing_record_fails(tmp_path):
+    code, figures, _ = post("overrange", tmp_path)
+    assert code != 0 and "step_us" not in figures
+    # A missing 2.0 V reference fails as well
+    overrange_case(tmp_path)
+    (tmp_path / "overrange_run_2v0.txt").unlink()
+    code, figures, _ = post("overrange", tmp_path)
+    assert code != 0 and "step_us" not in figures
