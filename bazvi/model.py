@@ -11,9 +11,21 @@ the corner being modelled (benches/model.py runs them):
     IOUT   = N_P(I_P, V_O) I_P - N_N(I_N, V_O) I_N             the two mirror halves
     V_O    = V_L + R_L IOUT                                    into the ADC input
 
-with R_S the reference's 100 ohm and the ADC input 5 kohm to 1.65 V. IOUT follows VIN through the
-loop's delay tau, the phase delay of IOUT against VIN at 25 kHz at each operating point, so that
-it grows where the halves cross over (a lead, as capacitance at X would give, is a negative tau):
+with R_S the reference's 100 ohm and the ADC input 5 kohm to 1.65 V. X follows VIN through the
+type-2 loop, whose unity-gain frequency wu changes with the level where the halves cross over:
+
+    X = T(s) VIN,   T = L / (1 + L),   L(s) = (wu(V) / s) (1 + wz / (s + wi)) / (1 + s tp)
+    IOUT(t) = IOUT_static(X(t) + tau_X(X) dX/dt)
+
+with wz the integrating path's zero, wi its leak, tp the higher pole at X and tau_X the lead of
+IOUT against X, the current that the capacitance at X draws through the mirror. Every term comes
+from the amplifier block's closed-loop response at each input level (fit_loop). The loop runs as
+its state equations, so that wu at the present level sets the slope:
+
+    dq/dt = wz e - wi q,   dv/dt = wu(v) (e + q),   tp dX/dt = v - X,   e = VIN - X
+
+An older form, kept for comparison, delays VIN by the phase delay of IOUT at 25 kHz at each level
+(a lead is a negative tau):
 
     IOUT(t) = IOUT_static(VIN(t - tau(VIN(t))))
 
@@ -25,6 +37,7 @@ from the amplifier's noise at X, the gain string's and the DAC's noise currents,
 own output noise with its push-pull current held, as the loop holds it.
 """
 
+import bisect
 import math
 from dataclasses import dataclass, field, replace
 
@@ -43,6 +56,14 @@ NOMINAL = (13, 0)
 TRACKING_HZ = 25e3
 NOISE_BAND = (10.0, 25e3)
 OUTPUT_SOLVES = 4
+# Loop fit: iterations, and the largest rms error of 1 - T that the fitted form may leave
+LOOP_FIT_ITERATIONS = 200
+LOOP_FIT_LIMIT = 0.25
+LEAD_BAND = 100e3
+# Loop state equations: steps per shortest time constant
+LOOP_STEPS = 10
+# Static transfer beyond the input range, for the loop's overshoot, V
+SINE_MARGIN = 0.05
 
 
 class ModelError(ValueError):
@@ -246,6 +267,226 @@ class Loop:
         return float(np.interp(vin, self.vin, self.lag))
 
 
+def _clamped(x, points, values):
+    """Piecewise-linear through the points, held at the end values."""
+    if x <= points[0]:
+        return values[0]
+    if x >= points[-1]:
+        return values[-1]
+    index = bisect.bisect_right(points, x)
+    share = (x - points[index - 1]) / (points[index] - points[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def _rate(value, name):
+    """A finite rate or time at or above zero, as a float."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"loop {name} is not a number") from None
+    if not math.isfinite(number) or number < 0:
+        raise ModelError(f"loop {name} must be finite and not negative, got {number}")
+    return number
+
+
+@dataclass(frozen=True)
+class LoopTransfer:
+    """The closed loop from VIN to X with the integrating path's zero, and the lead of IOUT on X.
+
+        L(s) = (wu(V) / s) (1 + wz / (s + wi)) / (1 + s tp),   T = L / (1 + L)
+
+    wu (rad/s) and the lead tau_X (s) are read at each input level; wz, wi (rad/s) and tp (s) hold
+    at every level. wi = 0 is an ideal integrator and tp = 0 no higher pole.
+    """
+
+    vin: np.ndarray
+    wu: np.ndarray
+    wz: float
+    wi: float = 0.0
+    tp: float = 0.0
+    lead: np.ndarray = None
+    fit_error: float = 0.0
+
+    def __post_init__(self):
+        vin = _grid(self.vin, "loop input grid", least=3)
+        wu = _table(self.wu, vin.shape, "loop wu")
+        # Refuse a unity-gain frequency at or below zero, which would turn the feedback round
+        if np.any(wu <= 0):
+            raise ModelError("loop wu holds a frequency at or below zero")
+        lead = np.zeros_like(vin) if self.lead is None else _table(self.lead, vin.shape, "loop lead")
+        # Refuse a zero in the right half-plane, which a negative wz would put there
+        wz = _rate(self.wz, "wz")
+        object.__setattr__(self, "vin", vin)
+        object.__setattr__(self, "wu", wu)
+        object.__setattr__(self, "wz", wz)
+        object.__setattr__(self, "wi", _rate(self.wi, "wi"))
+        object.__setattr__(self, "tp", _rate(self.tp, "tp"))
+        object.__setattr__(self, "lead", lead)
+        object.__setattr__(self, "fit_error", _rate(self.fit_error, "fit error"))
+
+    def unity(self, vin):
+        """wu(V) in rad/s, linear between the levels read."""
+        return float(np.interp(vin, self.vin, self.wu))
+
+    def open_loop(self, frequency, vin):
+        """L(j 2 pi f) = (wu / s) (1 + wz / (s + wi)) / (1 + s tp) at one input level."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return self.unity(vin) / s * (1 + self.wz / (s + self.wi)) / (1 + s * self.tp)
+
+    def closed(self, frequency, vin):
+        """T(j 2 pi f) = L / (1 + L), from VIN to X."""
+        loop = self.open_loop(frequency, vin)
+        return loop / (1 + loop)
+
+    def follow(self, time, vin):
+        """X(t) + tau_X dX/dt for an input waveform, by the loop's state equations from rest at VIN(0).
+
+        dq/dt = wz e - wi q,   dv/dt = wu(v) (e + q),   tp dX/dt = v - X,   e = VIN - X
+
+        RK4 on a uniform grid, each sample cut into steps of at most the shortest time constant over
+        LOOP_STEPS; VIN between samples is linear.
+        """
+        time = np.asarray(time, dtype=float)
+        vin = np.asarray(vin, dtype=float)
+        if time.ndim != 1 or time.shape != vin.shape or time.size < 2:
+            raise ModelError("the loop needs time and input of one shape, two samples or more")
+        spacing = np.diff(time)
+        if not np.all(np.isfinite(vin)) or np.any(spacing <= 0) or np.ptp(spacing) > 1e-6 * spacing[0]:
+            raise ModelError("the loop needs a finite input on a uniform rising time grid")
+        fastest = max(float(np.max(self.wu)), self.wz, self.wi, 1 / self.tp if self.tp > 0 else 0.0)
+        steps = max(1, math.ceil(spacing[0] * fastest * LOOP_STEPS))
+        step = spacing[0] / steps
+        points, rates = self.vin.tolist(), self.wu.tolist()
+        wz, wi, tp = self.wz, self.wi, self.tp
+
+        # Derivatives of (q, v, X); with no higher pole X is v
+        def slope(u, q, v, x):
+            error = u - (x if tp > 0 else v)
+            gate = _clamped(v, points, rates) * (error + q)
+            return wz * error - wi * q, gate, ((v - x) / tp if tp > 0 else gate)
+
+        q, v, x = 0.0, float(vin[0]), float(vin[0])
+        out = np.empty_like(time)
+        rise = np.empty_like(time)
+        out[0], rise[0] = x, slope(vin[0], q, v, x)[2]
+        for index in range(time.size - 1):
+            start, change = vin[index], (vin[index + 1] - vin[index]) / steps
+            for part in range(steps):
+                u0 = start + part * change
+                k1 = slope(u0, q, v, x)
+                k2 = slope(u0 + change / 2, q + step / 2 * k1[0], v + step / 2 * k1[1], x + step / 2 * k1[2])
+                k3 = slope(u0 + change / 2, q + step / 2 * k2[0], v + step / 2 * k2[1], x + step / 2 * k2[2])
+                k4 = slope(u0 + change, q + step * k3[0], v + step * k3[1], x + step * k3[2])
+                q += step / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+                v += step / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+                x += step / 6 * (k1[2] + 2 * k2[2] + 2 * k3[2] + k4[2])
+            if tp == 0:
+                x = v
+            out[index + 1], rise[index + 1] = x, slope(vin[index + 1], q, v, x)[2]
+        if not np.all(np.isfinite(out)):
+            raise ModelError("the loop's state equations ran away")
+        lead = np.array([_clamped(level, points, self.lead.tolist()) for level in out])
+        return out + lead * rise
+
+
+def fit_loop(frequency, vin, x_response, i_response):
+    """LoopTransfer from the closed loop read at each input level and frequency.
+
+    x_response is V(X) / VIN and i_response IOUT / VIN, complex, one row per level. The fit takes
+    wu at each level and wz, wi, tp in common, by least squares on the relative error of
+    S = 1 - T, so that the tracking error, which S carries, weighs alike at every frequency:
+
+        min sum |S_model - S| ^ 2 / |S| ^ 2
+
+    tau_X at each level is the least-squares slope of the phase of IOUT / X against w.
+    """
+    frequency = _grid(frequency, "loop frequencies", least=3)
+    vin = _grid(vin, "loop input grid", least=3)
+    if frequency[0] <= 0:
+        raise ModelError("loop frequencies must be above zero")
+    shape = (vin.size, frequency.size)
+    responses = []
+    for name, response in (("V(X) / VIN", x_response), ("IOUT / VIN", i_response)):
+        try:
+            array = np.array(response, dtype=complex)
+        except (TypeError, ValueError):
+            raise ModelError(f"loop {name} is not numeric") from None
+        if array.shape != shape:
+            raise ModelError(f"loop {name} has shape {array.shape}, {shape} expected")
+        if not np.isfinite(array).all():
+            raise ModelError(f"loop {name} holds a non-finite value")
+        responses.append(array)
+    closed, current = responses
+    error = 1 - closed
+    if np.any(np.abs(error) == 0) or np.any(np.abs(current) == 0):
+        raise ModelError("the loop response leaves no error to fit")
+    s = 2j * np.pi * frequency
+
+    # Start each wu where |L| = 3 meets 3 w, and wz from the slope of L a decade below
+    loop = closed / error
+    wu0 = np.array([np.interp(-np.log(3.0), -np.log(np.abs(row)), 3 * np.abs(s)) for row in loop])
+    ratio = -(np.abs(s) ** 2) * loop
+    middle = (np.abs(loop) > 3) & (np.abs(loop) < 100) & (ratio.imag != 0)
+    middle = middle if middle.any() else ratio.imag != 0
+    omegas = np.broadcast_to(np.abs(s), ratio.shape)
+    wz0 = float(np.median(np.abs(ratio.real[middle] / ratio.imag[middle] * omegas[middle]))) if middle.any() else 0.0
+    if not (np.all(np.isfinite(wu0)) and np.all(wu0 > 0) and math.isfinite(wz0) and wz0 > 0):
+        raise ModelError("the loop response does not read as a loop")
+    start = np.log(np.concatenate([wu0, [wz0, wz0 / 30, 1 / (10 * np.max(wu0))]]))
+
+    # Model S on log parameters, so that every rate stays positive
+    def residual(parameters):
+        wu = np.exp(parameters[:vin.size])[:, None]
+        wz, wi, tp = np.exp(parameters[vin.size:])
+        model = 1 / (1 + wu / s * (1 + wz / (s + wi)) / (1 + s * tp))
+        relative = (model - error) / np.abs(error)
+        return np.concatenate([relative.real.ravel(), relative.imag.ravel()])
+
+    parameters, cost = _least_squares(residual, start)
+    rms = math.sqrt(cost / (2 * error.size))
+    if not math.isfinite(rms) or rms > LOOP_FIT_LIMIT:
+        raise ModelError(f"the loop form leaves an rms error of {rms:.3g} of 1 - T, above {LOOP_FIT_LIMIT}")
+    # Take the lead below LEAD_BAND, where the phase of IOUT / X still rises as w
+    inside = frequency <= LEAD_BAND
+    if not inside.any():
+        raise ModelError(f"no loop frequency at or below {LEAD_BAND:g} Hz to read the lead of IOUT on X")
+    omega = np.abs(s)[inside]
+    phase = np.angle(current[:, inside] / closed[:, inside])
+    lead = (phase @ omega) / (omega @ omega)
+    wz, wi, tp = np.exp(parameters[vin.size:])
+    return LoopTransfer(vin, np.exp(parameters[:vin.size]), float(wz), float(wi), float(tp), lead, rms)
+
+
+def _least_squares(residual, start, iterations=LOOP_FIT_ITERATIONS):
+    """Levenberg-Marquardt on a residual vector with a forward-difference Jacobian, as (parameters, cost)."""
+    parameters = np.array(start, dtype=float)
+    values = residual(parameters)
+    cost = float(values @ values)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((values.size, parameters.size))
+        for index in range(parameters.size):
+            moved = parameters.copy()
+            moved[index] += 1e-7
+            jacobian[:, index] = (residual(moved) - values) / 1e-7
+        normal, gradient = jacobian.T @ jacobian, jacobian.T @ values
+        # Raise the damping until a step lowers the cost
+        while True:
+            trial = parameters + np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            trial_values = residual(trial)
+            trial_cost = float(trial_values @ trial_values)
+            if np.isfinite(trial_cost) and trial_cost < cost:
+                break
+            damping *= 4
+            if damping > 1e12:
+                return parameters, cost
+        done = cost - trial_cost < 1e-12 * cost
+        parameters, values, cost, damping = trial, trial_values, trial_cost, max(damping / 3, 1e-12)
+        if done:
+            break
+    return parameters, cost
+
+
 @dataclass(frozen=True)
 class Noise:
     """Noise densities on one frequency grid: at X (V^2/Hz) and into X or out of IOUT (A^2/Hz)."""
@@ -280,6 +521,7 @@ class Model:
     mirror: Mirror
     loop: Loop = None
     noise: Noise = None
+    transfer: LoopTransfer = None
     notes: dict = field(default_factory=dict)
 
     def _temp(self, temp):
@@ -361,18 +603,27 @@ class Model:
     # Tracking
 
     def sine(self, gt, zt, frequency=TRACKING_HZ, periods=3, points=4096):
-        """A full-scale sine through the delayed transfer, as (time, vin, iout)."""
-        if self.loop is None:
-            raise ModelError("the model has no loop lag")
+        """A full-scale sine through the loop, as (time, vin, iout).
+
+        With a loop transfer, IOUT(t) = IOUT_static(X(t) + tau_X dX/dt) with X = T(s) VIN; without one,
+        the older delay form IOUT(t) = IOUT_static(VIN(t - tau(VIN(t)))).
+        """
+        if self.transfer is None and self.loop is None:
+            raise ModelError("the model has no loop transfer and no loop lag")
         centre, amplitude = (VIN_LOW + VIN_HIGH) / 2, (VIN_HIGH - VIN_LOW) / 2
         time = np.arange(periods * points + 1) / frequency / points
         vin = centre + amplitude * np.sin(2 * np.pi * frequency * time)
-        delay = np.interp(vin, self.loop.vin, self.loop.lag)
-        # Tabulate the static transfer once, then read it at the delayed input
-        levels = np.linspace(VIN_LOW - 0.02, VIN_HIGH + 0.02, 401)
+        if self.transfer is not None:
+            seen = self.transfer.follow(time, vin)
+        else:
+            delay = np.interp(vin, self.loop.vin, self.loop.lag)
+            seen = centre + amplitude * np.sin(2 * np.pi * frequency * (time - delay))
+        # Tabulate the static transfer once, then read it at the level that the loop gives
+        levels = np.linspace(VIN_LOW - SINE_MARGIN, VIN_HIGH + SINE_MARGIN, 401)
+        if seen.min() < levels[0] or seen.max() > levels[-1]:
+            raise ModelError(f"the loop carries X to {seen.min():.4g} to {seen.max():.4g} V, beyond the table")
         table = np.array([self.iout(level, gt, zt) for level in levels])
-        delayed = centre + amplitude * np.sin(2 * np.pi * frequency * (time - delay))
-        return time, vin, np.interp(delayed, levels, table)
+        return time, vin, np.interp(seen, levels, table)
 
     def tracking(self, gt, zt, frequency=TRACKING_HZ, gain=200e-6):
         """Residue after fitting gain, offset and delay, and THD, as the transfer bench reads them."""
@@ -383,7 +634,7 @@ class Model:
 
 
 PARTS = {"gain": GainString, "dac": ZeroDac, "amplifier": Amplifier, "class_ab": ClassAB, "mirror": Mirror,
-         "loop": Loop, "noise": Noise}
+         "loop": Loop, "noise": Noise, "transfer": LoopTransfer}
 
 
 def to_dict(fitted):
@@ -404,7 +655,7 @@ def from_dict(data):
     parts = {}
     for name, kind in PARTS.items():
         if name not in data:
-            if name in ("loop", "noise"):
+            if name in ("loop", "noise", "transfer"):
                 continue
             raise ModelError(f"model data has no {name}")
         fields = data[name]

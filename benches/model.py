@@ -5,8 +5,11 @@ Runs each block at the corner that signoff hands it, fits bazvi/model.py from wh
 print, and holds the model against the whole converter simulated at the same corner: the gain
 error of each half over 0 to 100 uA of output at the nominal codes (GT = 13, z = 0), and then,
 at the codes that the production solver gives the transistors, the model's full scale, zero
-scale, INL, drift, noise and 25 kHz tracking. Every block and the converter are simulated here,
-through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; nothing is read from another bench.
+scale, INL, drift, noise and 25 kHz tracking. The tracking runs through the loop transfer that
+fit_loop takes from the amplifier block's closed loop, swept from 2.5 kHz to 2.5 MHz at each
+input level, and through the older delay form beside it. Every block and the converter are
+simulated here, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; nothing is read from another bench.
+Every figure that starts with model_ comes from the fitted model.
 """
 
 import json
@@ -22,6 +25,9 @@ from bazvi.bench import Part, SimulationError, report, say  # noqa: E402
 from bazvi.trim import GT_RANGE, TrimRefused, Z_RANGE, gt_pins, zt_pins  # noqa: E402
 
 TEMPS = (0, 27, 70)
+# Loop sweep: 10 points a decade from 2.5 kHz hold 25 kHz exactly
+LOOP_BAND = (2.5e3, 2.5e6)
+LOOP_PER_DECADE = 10
 LAG_VIN = (1.0, 1.1, 1.2, 1.3, 1.38, 1.44, 1.47, 1.49, 1.5, 1.51, 1.53, 1.56, 1.62, 1.7, 1.8, 1.9, 2.0)
 MIRROR_UA = (0.25, 0.75, 2.0, 3.5, 5.0, 7.5)
 MIRROR_VOUT = (1.15, 1.65, 2.15)
@@ -162,17 +168,18 @@ def amplifier(part, temps=TEMPS, dynamics=True):
         at_corner = abs(temp - part.temp) < 1e-9
         control = list(common)
         if at_corner and dynamics:
-            # Read the phase delay from VIN to IOUT at 25 kHz at each input level
+            # Read the closed loop to X and to IOUT over frequency at each input level
             for index, level in enumerate(LAG_VIN):
-                control += [f"alter vin dc={level}", f"ac lin 1 {model.TRACKING_HZ:g} {model.TRACKING_HZ:g}",
-                            f"let lag_{index} = -cph(i(vam) / v(vin)) / (2 * pi * {model.TRACKING_HZ:g})",
-                            f"print lag_{index}"]
+                control += [f"alter vin dc={level}", f"ac dec {LOOP_PER_DECADE} {LOOP_BAND[0]:g} {LOOP_BAND[1]:g}",
+                            "let tx = v(x) / v(vin)", "let ti = i(vam) / v(vin)",
+                            f"wrdata loop_{index}.txt real(tx) imag(tx) real(ti) imag(ti)",
+                            f"let loop_{index} = length(frequency)", f"print loop_{index}"]
                 # Run the noise at mid-scale next to its AC point; from VIN = 2.0 V its solve failed to converge
                 if level == model.VREF:
                     control += [f"noise v(x) vin lin {NOISE_POINTS} {model.NOISE_BAND[0]:g} {model.NOISE_BAND[1]:g}",
                                 "setplot previous", "wrdata amp_noise.txt onoise_spectrum"]
         names = ["idle_p", "idle_n", "points", "fine"]
-        names += [f"lag_{index}" for index in range(len(LAG_VIN))] if at_corner and dynamics else []
+        names += [f"loop_{index}" for index in range(len(LAG_VIN))] if at_corner and dynamics else []
         values = part.simulate(f"amp_{temp}c", part.block_deck(f"Amplifier loop at {temp} C", circuit, control, temp),
                                names)
         columns = merged_sweeps(part, values, temp)
@@ -188,14 +195,37 @@ def amplifier(part, temps=TEMPS, dynamics=True):
     unit_p = -columns["ivddm"] / UNITS_PER_HALF
     unit_n = columns["ivssm"] / UNITS_PER_HALF
     class_ab = class_ab_table(unit_p - unit_n, unit_p, unit_n)
-    loop = None
+    loop = transfer = None
     if dynamics:
-        lags = np.array([values[f"lag_{index}"] for index in range(len(LAG_VIN))])
+        frequency, x_response, i_response = loop_responses(part, values)
+        # Keep the older delay form beside the transfer: the phase delay of IOUT at 25 kHz
+        at = np.nonzero(np.isclose(frequency, model.TRACKING_HZ, rtol=1e-6))[0]
+        if at.size != 1:
+            raise SimulationError(f"the loop sweep holds no point at {model.TRACKING_HZ:g} Hz")
+        lags = -np.angle(i_response[:, at[0]]) / (2 * np.pi * model.TRACKING_HZ)
         # Print the lag before the model takes it, so that a lag it refuses still shows
         report(lag_lower_ns=lags[0] * 1e9, lag_crossover_ns=lags[LAG_VIN.index(model.VREF)] * 1e9,
                lag_upper_ns=lags[-1] * 1e9)
         loop = model.Loop(np.array(LAG_VIN), lags)
-    return amp, class_ab, loop, noise, (values["idle_p"], values["idle_n"])
+        transfer = model.fit_loop(frequency, np.array(LAG_VIN), x_response, i_response)
+    return amp, class_ab, loop, transfer, noise, (values["idle_p"], values["idle_n"])
+
+
+def loop_responses(part, values):
+    """The loop sweeps at each input level, as (frequency, V(X) / VIN, IOUT / VIN), complex by level and frequency."""
+    frequency, x_rows, i_rows = None, [], []
+    for index in range(len(LAG_VIN)):
+        columns = measure.read_columns(part.folder / f"loop_{index}.txt", ["x_re", "x_im", "i_re", "i_im"])
+        if columns["time"].size != values[f"loop_{index}"]:
+            raise SimulationError(f"loop_{index}.txt holds {columns['time'].size} points, "
+                                  f"{values[f'loop_{index}']:g} printed")
+        if frequency is None:
+            frequency = columns["time"]
+        elif columns["time"].shape != frequency.shape or not np.allclose(columns["time"], frequency):
+            raise SimulationError("the loop sweeps gave different frequency grids")
+        x_rows.append(columns["x_re"] + 1j * columns["x_im"])
+        i_rows.append(columns["i_re"] + 1j * columns["i_im"])
+    return frequency, np.array(x_rows), np.array(i_rows)
 
 
 def merged_sweeps(part, values, temp):
@@ -292,7 +322,7 @@ def fit(part, whole=True):
     temps = TEMPS if whole else (part.temp,)
     gain = gain_string(part, temps)
     dac = zero_dac(part, temps)
-    amp, class_ab, loop, amp_noise, idle = amplifier(part, temps, dynamics=whole)
+    amp, class_ab, loop, transfer, amp_noise, idle = amplifier(part, temps, dynamics=whole)
     report(idle_p_ua=idle[0] * 1e6, idle_n_ua=idle[1] * 1e6)
     mirror_model, mirror_noise = mirror(part, idle if whole else None)
     if not whole:
@@ -304,7 +334,7 @@ def fit(part, whole=True):
         if other.shape != frequency.shape or not np.allclose(other, frequency):
             raise SimulationError("the noise runs gave different frequency grids")
     noise = model.Noise(frequency, s_vx, s_string, s_dac, mirror_noise[1], string_code=0, dac_code=Z_RANGE[-1])
-    return model.Model(part.temp, gain, dac, amp, class_ab, mirror_model, loop, noise)
+    return model.Model(part.temp, gain, dac, amp, class_ab, mirror_model, loop, noise, transfer=transfer)
 
 
 def save(part, fitted, name="model.json"):
@@ -314,6 +344,19 @@ def save(part, fitted, name="model.json"):
 
 def summary(part, fitted):
     gt, zt = model.NOMINAL
+    if fitted.transfer is not None:
+        transfer = fitted.transfer
+        hertz = 1 / (2 * np.pi)
+        report(model_loop_fu_lower_khz=transfer.unity(model.VIN_LOW) * hertz / 1e3,
+               model_loop_fu_crossover_khz=transfer.unity(model.VREF) * hertz / 1e3,
+               model_loop_fu_upper_khz=transfer.unity(model.VIN_HIGH) * hertz / 1e3,
+               model_loop_fu_least_khz=float(np.min(transfer.wu)) * hertz / 1e3,
+               model_loop_fz_khz=transfer.wz * hertz / 1e3, model_loop_fi_khz=transfer.wi * hertz / 1e3,
+               model_loop_lead_ns=float(np.interp(model.VREF, transfer.vin, transfer.lead)) * 1e9,
+               model_loop_fit_error_pct=transfer.fit_error * 100)
+        # Print the higher pole only where the fit holds one
+        if transfer.tp > 0:
+            report(model_loop_fp_khz=hertz / transfer.tp / 1e3)
     report(model_r_nominal_kohm=fitted.gain.resistance(gt, model.VIN_HIGH, part.temp) / 1e3,
            model_ratio_p=fitted.mirror.ratio("p", 5e-6, 2.15), model_ratio_n=fitted.mirror.ratio("n", 5e-6, 1.15),
            model_dac_step_na=fitted.dac.step(part.temp) * 1e9,
@@ -361,8 +404,11 @@ def main(arguments):
                model_fs_error_70c_pct=fitted.full_scale_error(gt, zt, 70) * 100,
                model_drift_ua=fitted.drift(gt, zt) * 1e6,
                model_noise_na=fitted.noise_rms() * 1e9)
+        # Track through the loop transfer, and through the older delay form beside it
         residue, thd = fitted.tracking(gt, zt)
         report(model_track_residue_ua=residue * 1e6, model_thd_db=thd)
+        delayed = model.perturbed(fitted, transfer=None).tracking(gt, zt)
+        report(model_delay_residue_ua=delayed[0] * 1e6, model_delay_thd_db=delayed[1])
         # Show how the residue falls with the input frequency
         slower = {frequency: fitted.tracking(gt, zt, frequency)[0] for frequency in (10e3, 5e3)}
         report(model_track_residue_10k_ua=slower[10e3] * 1e6, model_track_residue_5k_ua=slower[5e3] * 1e6)

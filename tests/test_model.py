@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bazvi import model
-from bazvi.model import (Amplifier, ClassAB, GainString, Loop, Mirror, Model, ModelError, Noise, ZeroDac,
-                         agreement, from_dict, to_dict, transistor_gain_errors)
+from bazvi import measure, model
+from bazvi.model import (Amplifier, ClassAB, GainString, Loop, LoopTransfer, Mirror, Model, ModelError, Noise,
+                         ZeroDac, agreement, fit_loop, from_dict, to_dict, transistor_gain_errors)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import model as bench  # noqa: E402
@@ -48,6 +48,31 @@ def flat_mirror(p=20.0, n=20.0, conductance=0.0):
     vout = np.array([1.15, 1.65, 2.15])
     column = 1 + conductance * (vout - 1.65)
     return Mirror(np.array([1e-6, 5e-6]), vout, np.outer([1, 1], p * column), np.outer([1, 1], n * column))
+
+
+TWO_PI = 2 * math.pi
+LEVELS = np.array([1.0, 1.5, 2.0])
+
+
+def type_2(fu=500e3, fz=100e3, **rest):
+    """A loop with one unity-gain frequency at every level, in Hz."""
+    return LoopTransfer(LEVELS, np.full(3, TWO_PI * fu), TWO_PI * fz, **rest)
+
+
+def crossover_dip(fz=100e3, dip=0.5):
+    """wu of 1 MHz that falls by dip at 1.5 V, as where the halves cross over."""
+    vin = np.array([1.0, 1.45, 1.5, 1.55, 2.0])
+    return LoopTransfer(vin, TWO_PI * 1e6 * np.array([1, 1, dip, 1, 1]), TWO_PI * fz)
+
+
+def sweep_of(transfer, frequency, gain=199.8e-6):
+    """V(X) / VIN and IOUT / VIN at each level of a transfer, with IOUT leading X by its lead."""
+    x = np.array([transfer.closed(frequency, level) for level in transfer.vin])
+    lead = 1 + 2j * np.pi * frequency[None, :] * transfer.lead[:, None]
+    return x, gain * x * lead
+
+
+FREQUENCIES = 2.5e3 * 10 ** (np.arange(31) / 10)
 
 
 def ideal(**parts):
@@ -307,3 +332,232 @@ def test_class_ab_table_drops_points_that_do_not_rise():
     table = bench.class_ab_table(np.array([0.0, -1e-6, 1e-6, 1e-6, 2e-6]), np.array([1, 0.5, 2, 2, 3]) * 1e-6,
                                  np.array([1, 1.5, 1, 1, 1]) * 1e-6)
     assert list(table.i_x) == [-1e-6, 0.0, 1e-6, 2e-6]
+
+
+# Loop transfer: known answers worked by hand
+
+
+def test_transfer_at_the_zero():
+    # wu = 5 wz. At s = j wz, L = (5 / j)(1 + 1 / j) = -5 - 5j, so T = (-5 - 5j) / (-4 - 5j) = (45 - 5j) / 41:
+    # 1.1043 and -6.34 degrees, the zero's peaking.
+    value = type_2().closed(100e3, 1.5)
+    assert value == pytest.approx((45 - 5j) / 41, rel=1e-12)
+    assert abs(value) == pytest.approx(1.104316, rel=1e-6)
+
+
+def test_transfer_at_crossover():
+    # At s = j wu, L = (1 / j)(1 + 0.2 / j) = -0.2 - j, so T = (-0.2 - j) / (0.8 - j) = (0.84 - 1.0j) / 1.64:
+    # 0.7964 and -49.97 degrees.
+    value = type_2().closed(500e3, 1.5)
+    assert value == pytest.approx((0.84 - 1.0j) / 1.64, rel=1e-12)
+    assert math.degrees(np.angle(value)) == pytest.approx(-49.97, abs=0.01)
+
+
+def test_leak_and_higher_pole_enter_the_loop_gain():
+    # wi = wz and tp = 1 / wu at s = j wz: L = (5 / j)(1 + 1 / (1 + j)) / (1 + 0.2j) = (5 / j)(1.5 - 0.5j) / (1 + 0.2j)
+    # = (-2.5 - 7.5j) / (1 + 0.2j) = (-2.5 - 7.5j)(1 - 0.2j) / 1.04 = (-4 - 7j) / 1.04.
+    loop = type_2(wi=TWO_PI * 100e3, tp=1 / (TWO_PI * 500e3))
+    assert loop.open_loop(100e3, 1.5) == pytest.approx((-4 - 7j) / 1.04, rel=1e-12)
+
+
+def test_unity_gain_frequency_is_linear_between_levels():
+    loop = LoopTransfer(LEVELS, np.array([2.0, 1.0, 3.0]) * 1e6, 1e5)
+    assert loop.unity(1.25) == pytest.approx(1.5e6, rel=1e-12)
+    assert loop.unity(1.9) == pytest.approx(2.6e6, rel=1e-12)
+
+
+def test_steady_sine_follows_the_transfer():
+    # At 25 kHz, wu / w = 20 and wz / w = 4: L = -20j (1 - 4j) = -80 - 20j, T = (6720 - 20j) / 6641,
+    # |T| = 1.011900 and a phase delay of atan(20 / 6720) / w = 18.947 ns. The ideal converter's
+    # slope is 20 / 100.1 kohm = 199.80 uA/V, so the fitted gain is 202.18 uA/V and nothing is left.
+    converter = ideal(transfer=type_2())
+    time, vin, iout = converter.sine(13, 0)
+    residue, gain, _, delay = measure.tracking_residue(time, vin, iout, 1 / 25e3, 1.5, 100e-6)
+    assert gain == pytest.approx(20 / 100.1e3 * 1.011900, rel=2e-5)
+    assert delay == pytest.approx(18.947e-9, abs=0.05e-9)
+    assert residue < 0.005e-6
+
+
+def test_lead_of_iout_on_x_takes_off_the_delay():
+    # IOUT = IOUT_static(X + 10 ns dX/dt) leads X by 10 ns: 18.947 ns of delay becomes 8.947 ns.
+    converter = ideal(transfer=type_2(lead=np.full(3, 10e-9)))
+    time, vin, iout = converter.sine(13, 0)
+    _, _, _, delay = measure.tracking_residue(time, vin, iout, 1 / 25e3, 1.5, 100e-6)
+    assert delay == pytest.approx(8.947e-9, abs=0.05e-9)
+
+
+def test_crossover_dip_rings_through_the_zero():
+    # wu halving at crossover leaves the integrator short of charge after each zero crossing; the
+    # charge then returns at about fz, so the residue is a lag and a ring, not a delay.
+    residue, thd = ideal(transfer=crossover_dip()).tracking(13, 0)
+    flat, _ = ideal(transfer=type_2(fu=1e6)).tracking(13, 0)
+    assert flat < 0.005e-6
+    assert 0.2e-6 < residue < 2e-6
+    assert thd < -40
+
+
+def test_transfer_wins_over_the_delay_form():
+    # With both forms held, the 25 kHz figure comes from the transfer.
+    lagged = Loop(np.array([1.0, 1.45, 1.5, 1.55, 2.0]), np.array([150e-9, 200e-9, 300e-9, 200e-9, 150e-9]))
+    both = ideal(loop=lagged, transfer=type_2(fu=1e6)).tracking(13, 0)
+    assert both == ideal(transfer=type_2(fu=1e6)).tracking(13, 0)
+    assert both[0] < ideal(loop=lagged).tracking(13, 0)[0] / 10
+
+
+# Loop transfer: wrong parameters must move the answer
+
+
+def test_doubled_zero_moves_the_peaking():
+    # wz doubled, read at the old fz: L = (5 / j)(1 + 2 / j) = -10 - 5j, T = (115 - 5j) / 106, 1.0859.
+    value = type_2(fz=200e3).closed(100e3, 1.5)
+    assert value == pytest.approx((115 - 5j) / 106, rel=1e-12)
+    assert abs(value) < abs(type_2().closed(100e3, 1.5)) - 0.015
+
+
+def test_doubled_unity_gain_moves_the_peaking():
+    # wu = 10 wz at s = j wz: L = -10 - 10j, T = (190 - 10j) / 181, 1.0511.
+    assert type_2(fu=1e6).closed(100e3, 1.5) == pytest.approx((190 - 10j) / 181, rel=1e-12)
+
+
+def test_flipped_zero_is_refused():
+    # A negative wz puts the zero in the right half-plane, which no integrating path in parallel gives.
+    with pytest.raises(ModelError, match="wz"):
+        type_2(fz=-100e3)
+
+
+def test_flipped_unity_gain_is_refused():
+    with pytest.raises(ModelError, match="at or below zero"):
+        LoopTransfer(LEVELS, np.array([1e6, -1e6, 1e6]), 1e5)
+
+
+def test_deeper_dip_leaves_more_residue():
+    shallow, _ = ideal(transfer=crossover_dip(dip=0.75)).tracking(13, 0)
+    deep, _ = ideal(transfer=crossover_dip(dip=0.5)).tracking(13, 0)
+    assert deep > 1.5 * shallow
+
+
+def test_doubled_zero_moves_the_crossover_residue():
+    # A faster integrator restores the charge that the dip leaves short sooner after each crossing.
+    single = ideal(transfer=crossover_dip(fz=100e3)).tracking(13, 0)
+    double = ideal(transfer=crossover_dip(fz=200e3)).tracking(13, 0)
+    assert double[0] < 0.95 * single[0]
+    assert double[1] < single[1] - 1.5
+
+
+# Loop fit: known answers and refused data
+
+
+def test_fit_recovers_a_known_loop():
+    known = LoopTransfer(np.array([1.0, 1.3, 1.5, 1.7, 2.0]), TWO_PI * np.array([1.2e6, 800e3, 550e3, 700e3, 1e6]),
+                         TWO_PI * 95e3, TWO_PI * 3e3, 1 / (TWO_PI * 3e6), np.full(5, 11e-9))
+    fitted = fit_loop(FREQUENCIES, known.vin, *sweep_of(known, FREQUENCIES))
+    assert fitted.wu == pytest.approx(known.wu, rel=1e-5)
+    assert fitted.wz == pytest.approx(known.wz, rel=1e-5)
+    assert fitted.wi == pytest.approx(known.wi, rel=1e-4)
+    assert fitted.tp == pytest.approx(known.tp, rel=1e-4)
+    # The lead reads from atan(w tau) below 100 kHz, within a part in 10^4 of tau
+    assert fitted.lead == pytest.approx(known.lead, rel=1e-4)
+    assert fitted.fit_error < 1e-6
+
+
+def test_fit_refuses_a_non_finite_response():
+    x, i = sweep_of(type_2(), FREQUENCIES)
+    x[1, 4] = np.nan
+    with pytest.raises(ModelError, match="non-finite"):
+        fit_loop(FREQUENCIES, LEVELS, x, i)
+
+
+def test_fit_refuses_a_missing_level():
+    x, i = sweep_of(type_2(), FREQUENCIES)
+    with pytest.raises(ModelError, match="shape"):
+        fit_loop(FREQUENCIES, LEVELS, x[:2], i[:2])
+
+
+def test_fit_refuses_text():
+    x, i = sweep_of(type_2(), FREQUENCIES)
+    with pytest.raises(ModelError, match="not numeric"):
+        fit_loop(FREQUENCIES, LEVELS, [["garbled"] * 31] * 3, i)
+
+
+def test_fit_refuses_too_few_or_unsorted_frequencies():
+    x, i = sweep_of(type_2(), FREQUENCIES[:2])
+    with pytest.raises(ModelError, match="at least 3"):
+        fit_loop(FREQUENCIES[:2], LEVELS, x, i)
+    x, i = sweep_of(type_2(), FREQUENCIES)
+    with pytest.raises(ModelError, match="rise strictly"):
+        fit_loop(FREQUENCIES[::-1], LEVELS, x, i)
+
+
+def test_fit_refuses_a_response_with_no_error():
+    x, i = sweep_of(type_2(), FREQUENCIES)
+    with pytest.raises(ModelError, match="no error"):
+        fit_loop(FREQUENCIES, LEVELS, np.ones_like(x), i)
+
+
+def test_fit_refuses_what_is_not_a_loop():
+    # A flat half-gain response has L = 1 at every frequency, which no L = (wu / s)(...) stands for.
+    x, i = sweep_of(type_2(), FREQUENCIES)
+    with pytest.raises(ModelError):
+        fit_loop(FREQUENCIES, LEVELS, np.full_like(x, 0.5), i)
+
+
+def test_fit_refuses_a_sweep_with_no_low_frequency():
+    frequency = FREQUENCIES[FREQUENCIES > 150e3]
+    with pytest.raises(ModelError, match="lead"):
+        fit_loop(frequency, LEVELS, *sweep_of(type_2(), frequency))
+
+
+def test_loop_that_overshoots_the_table_is_refused():
+    # wu = wz = 2 pi 30 kHz peaks T to 1.47 at 25 kHz, carrying X 0.23 V past the input range.
+    with pytest.raises(ModelError, match="beyond the table"):
+        ideal(transfer=type_2(fu=30e3, fz=30e3)).tracking(13, 0)
+
+
+def test_model_without_a_loop_refuses_a_sine():
+    with pytest.raises(ModelError, match="no loop"):
+        ideal().tracking(13, 0)
+
+
+def test_uneven_time_grid_is_refused():
+    with pytest.raises(ModelError, match="uniform"):
+        type_2().follow(np.array([0.0, 1e-9, 3e-9]), np.full(3, 1.5))
+
+
+def test_saved_transfer_reads_back_the_same():
+    converter = ideal(transfer=LoopTransfer(LEVELS, TWO_PI * np.array([1e6, 5e5, 1e6]), TWO_PI * 9e4,
+                                            TWO_PI * 3e3, 5e-8, np.full(3, 1e-8), 0.07))
+    again = from_dict(json.loads(json.dumps(to_dict(converter))))
+    for name in ("vin", "wu", "wz", "wi", "tp", "lead", "fit_error"):
+        assert np.array_equal(getattr(again.transfer, name), getattr(converter.transfer, name))
+    assert again.tracking(13, 0) == converter.tracking(13, 0)
+
+
+def test_garbled_saved_transfer_is_refused():
+    data = json.loads(json.dumps(to_dict(ideal(transfer=type_2()))))
+    data["transfer"]["wz"] = "garbled"
+    with pytest.raises(ModelError, match="wz"):
+        from_dict(data)
+    data = json.loads(json.dumps(to_dict(ideal(transfer=type_2()))))
+    del data["transfer"]["wu"]
+    with pytest.raises(ModelError, match="transfer"):
+        from_dict(data)
+
+
+def test_short_loop_sweep_fails_the_bench(tmp_path):
+    # Each level's sweep file must hold as many points as ngspice printed for it.
+    class Folder:
+        folder = tmp_path
+    rows = np.column_stack([np.repeat(FREQUENCIES[:, None], 2, axis=1)] * 4).reshape(31, 8)
+    values = {}
+    for index in range(len(bench.LAG_VIN)):
+        np.savetxt(tmp_path / f"loop_{index}.txt", rows[:30] if index == 5 else rows)
+        values[f"loop_{index}"] = 31
+    with pytest.raises(bench.SimulationError, match="loop_5.txt holds 30 points"):
+        bench.loop_responses(Folder, values)
+
+
+def test_missing_loop_sweep_fails_the_bench(tmp_path):
+    class Folder:
+        folder = tmp_path
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        bench.loop_responses(Folder, {f"loop_{index}": 31 for index in range(len(bench.LAG_VIN))})
