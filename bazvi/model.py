@@ -17,8 +17,9 @@ type-2 loop, whose unity-gain frequency wu changes with the level where the halv
     X = T(s) VIN,   T = L / (1 + L),   L(s) = (wu(V) / s) (1 + wz / (s + wi)) / (1 + s tp)
     IOUT(t) = IOUT_static(X(t) + tau_X(X) dX/dt)
 
-with wz the integrating path's zero, wi its leak, tp the higher pole at X and tau_X the lead of
-IOUT against X, the current that the capacitance at X draws through the mirror. Every term comes
+with IOUT_static the static transfer above, read at the level that the loop gives, wz the
+integrating path's zero, wi its leak, tp the higher pole at X and tau_X the lead of IOUT against
+X, the current that the capacitance at X draws through the mirror. Every term comes
 from the amplifier block's closed-loop response at each input level (fit_loop). The loop runs as
 its state equations, so that wu at the present level sets the slope:
 
@@ -59,6 +60,7 @@ OUTPUT_SOLVES = 4
 # Loop fit: iterations, and the largest rms error of 1 - T that the fitted form may leave
 LOOP_FIT_ITERATIONS = 200
 LOOP_FIT_LIMIT = 0.25
+# Highest frequency at which the lead of IOUT on X is read, Hz
 LEAD_BAND = 100e3
 # Loop state equations: steps per shortest time constant
 LOOP_STEPS = 10
@@ -422,7 +424,7 @@ def fit_loop(frequency, vin, x_response, i_response):
         raise ModelError("the loop response leaves no error to fit")
     s = 2j * np.pi * frequency
 
-    # Start each wu where |L| = 3 meets 3 w, and wz from the slope of L a decade below
+    # Start each wu at 3 w where |L| falls through 3, and wz from -w^2 L = wu (wz + j w) where 3 < |L| < 100
     loop = closed / error
     wu0 = np.array([np.interp(-np.log(3.0), -np.log(np.abs(row)), 3 * np.abs(s)) for row in loop])
     ratio = -(np.abs(s) ** 2) * loop
@@ -451,7 +453,11 @@ def fit_loop(frequency, vin, x_response, i_response):
     if not inside.any():
         raise ModelError(f"no loop frequency at or below {LEAD_BAND:g} Hz to read the lead of IOUT on X")
     omega = np.abs(s)[inside]
-    phase = np.angle(current[:, inside] / closed[:, inside])
+    ratio = current[:, inside] / closed[:, inside]
+    # Refuse an IOUT that falls as X rises, whose phase would read as half a period of lead
+    if np.any(ratio.real <= 0):
+        raise ModelError("IOUT / X is not positive below the lead band: the current's sign is turned round")
+    phase = np.angle(ratio)
     lead = (phase @ omega) / (omega @ omega)
     wz, wi, tp = np.exp(parameters[vin.size:])
     return LoopTransfer(vin, np.exp(parameters[:vin.size]), float(wz), float(wi), float(tp), lead, rms)

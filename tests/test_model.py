@@ -497,8 +497,21 @@ def test_fit_refuses_a_response_with_no_error():
 def test_fit_refuses_what_is_not_a_loop():
     # A flat half-gain response has L = 1 at every frequency, which no L = (wu / s)(...) stands for.
     x, i = sweep_of(type_2(), FREQUENCIES)
-    with pytest.raises(ModelError):
+    with pytest.raises(ModelError, match="does not read as a loop"):
         fit_loop(FREQUENCIES, LEVELS, np.full_like(x, 0.5), i)
+
+
+def test_fit_refuses_a_flipped_current():
+    x, i = sweep_of(type_2(), FREQUENCIES)
+    with pytest.raises(ModelError, match="sign"):
+        fit_loop(FREQUENCIES, LEVELS, x, -i)
+
+
+def test_fit_refuses_a_flipped_loop():
+    # X = -T VIN leaves S near 2, which no loop of this form gives.
+    x, i = sweep_of(type_2(), FREQUENCIES)
+    with pytest.raises(ModelError, match="rms error"):
+        fit_loop(FREQUENCIES, LEVELS, -x, i)
 
 
 def test_fit_refuses_a_sweep_with_no_low_frequency():
