@@ -5,7 +5,8 @@
 * loop_gt<code>_vin<level>.txt holds each case's loop gain magnitude and phase, for the datasheet plot.
 * The integrator makes the loop type 2 below crossover. Its zero fz is read where the loop's phase
 * rises back through -135 degrees below crossover; the higher poles' lag is included there, so fz
-* reads a little high, and the idle crossover's ratio to it a little low.
+* reads a little high, and the idle crossover's ratio to it a little low. A loop without the zero
+* reads fz 0 and ratio 0.
 
 .include harness_io.sp
 .include harness_pins.sp
@@ -68,7 +69,15 @@ foreach code 0 1
     wrdata loop_gt{$code}_vin{$level}.txt loop_mag loop_phase
     meas ac ugf when loop_mag=1 fall=1
     meas ac phase_at_ugf find loop_phase at=ugf
-    let pm = 180 + phase_at_ugf
+    * Fold the phase into -360 to 0 degrees, since an unwrapped phase above 0 reads as a margin over 180
+    let phase_folded = phase_at_ugf
+    while phase_folded > 0
+      let phase_folded = phase_folded - 360
+    end
+    while phase_folded <= -360
+      let phase_folded = phase_folded + 360
+    end
+    let pm = 180 + phase_folded
     let ugf_khz = ugf/1e3
     echo "case gt_all_ones=$code vin=$level"
     print pm
@@ -82,9 +91,14 @@ foreach code 0 1
       if pm < pm_zero_worst
         let pm_zero_worst = pm
       end
+      * Read fz as 0 where the phase never rises back, as a loop without the zero gives
+      let fz = 0
       meas ac fz when loop_phase=-135 rise=last from=1e3 to=ugf
       let fz_khz = fz/1e3
-      let fz_ratio = ugf/fz
+      let fz_ratio = 0
+      if fz > 0
+        let fz_ratio = ugf/fz
+      end
       print fz_khz
       print fz_ratio
       if fz > fz_highest

@@ -292,23 +292,27 @@ It writes the transfer as the blocks make it:
     I_X    = (V(X) - VREF) / (R(GT, V(X), T) + 100 ohm) + I_Z(z, V(X), T)
     I_P - I_N = I_X, the idle half following the class-AB table
     IOUT   = N_P(I_P, V_O) I_P - N_N(I_N, V_O) I_N,   V_O = 1.65 V + 5 kohm x IOUT
-    IOUT(t) = IOUT_static(VIN(t - tau(VIN(t))))               the loop's delay at 25 kHz
+    X(s)/VIN(s) = L/(1 + L),  L = (wu(V)/s)(1 + wz/(s + wi))/(1 + s tp)   the type-2 loop
+    IOUT(t) = IOUT_static(X(t) + tau_X dX/dt)                  IOUT's lead from C_X
     S_IOUT = N^2 (S_VX / (R + 100 ohm)^2 + S_R + S_Z) + S_M     output noise density
 
 The model bench (``signoff sim signoff/bazvi.toml model --corner C``) fits every term at the
 corner from block simulations: R(GT) for all 32 codes at X = 1.0 and 2.0 V and at 0, 27 and
 70 C from the gain string; I_Z for all 31 codes at three X levels and three temperatures from
 the DAC fed by the bias block; e(VIN) over the input at three temperatures, the class-AB split,
-the delay at 17 input levels and the noise at X from the amplifier closed through the mirror
-and the gain string; each mirror half's ratio against unit current and IOUT level, and its
+the loop's crossover wu at 17 input levels with one zero wz, leak wi and higher pole tp for all
+of them (fitted to V(X)/VIN and IOUT/VIN from 2.5 kHz to 2.5 MHz), and the noise at X, from the
+amplifier closed through the mirror and the gain string; each mirror half's ratio against unit current and IOUT level, and its
 output noise with the push-pull current held, from the mirror; and the noise currents of the
 string at GT = 0 and the DAC at z = +15. It writes the fitted model to model.json in its run
 folder, which ``bazvi.model.from_dict`` reads back.
 
 What it leaves out: the supply is the corner's, so the model does not move with VDD within a
-corner; the mirror, the class-AB split, the delay and the noise are read at the corner's own
-temperature only; and the delay is read from small-signal phase at each input level, so the
-large-signal slewing of a fast step is not in it. Use the transistor benches for settling,
+corner; the mirror, the class-AB split, the loop and the noise are read at the corner's own
+temperature only; and the loop runs as its state equations with the crossover of the present
+input level, which gives the lag and the ring near fz at each zero crossing, but not the
+large-signal slewing of a fast step. One zero serves every level, which leaves 7 to 8 % rms
+error in 1 - T over the fitted band. Use the transistor benches for settling,
 start-up and stability.
 
 Results

@@ -20,6 +20,13 @@ Benches
   rose. Cause: trapezoidal ringing on the nA currents of the clamped nodes, not the circuit. Fix: gear integration in the
   power-down bench.
 
+- The planted compensation fault read 318 degrees of margin and passed phase_margin once the
+  loop was type 2. Cause: with the capacitors on X the loop's unwrapped phase at crossover sat
+  at +138 to +179 degrees, and the bench took the margin as 180 degrees plus that phase. Fix:
+  the bench folds the phase into -360 to 0 degrees first; the fault then reads -41.5 degrees
+  at tt. The same fault found no rising -135 degree crossing for fz, so the bench reads fz as
+  0 there rather than stopping.
+
 Gain-trim string
 ----------------
 

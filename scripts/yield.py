@@ -69,8 +69,8 @@ QUANTITIES = {
 
 # Rows that the model cannot evaluate, and why
 NOT_EVALUATED = {
-    "settling": "the model is static apart from the loop's phase delay read at 25 kHz on the nominal; it has no "
-                "step response of the loop",
+    "settling": "the model's loop is fitted for small signals on the nominal and has no large-signal slewing, so "
+                "it gives no step response of the loop that a settling row could hold",
     "settling_hot_low_r": "as settling, and the crossing ss_rlow at 70 C is not modelled here",
     "phase_margin": "the model has no open loop",
     "phase_margin_hot_low_r": "as phase_margin, and the crossing ss_rlow at 70 C is not modelled here",
