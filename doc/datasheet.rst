@@ -171,7 +171,7 @@ corners, except the cases at the end, which name their own runs.
    * - Run
      - 0
      - 0, 1 or 2
-     - 38.3 to 56.1 uA at full DAC code (46.0 uA at tt), 33.4 to 49.6 uA at z = 0
+     - 40.1 to 58.8 uA at full DAC code (48.3 uA at tt), 35.3 to 52.3 uA at z = 0
      - the selected input's conversion
    * - Zero check
      - 0
@@ -181,7 +181,7 @@ corners, except the cases at the end, which name their own runs.
    * - Power-down
      - 1
      - any
-     - at most 2.7 nA (powerdown_current, ff_hot)
+     - at most 3.0 nA (powerdown_current, ff_hot)
      - off: at most 0.25 nA into the ADC load (powerdown_output)
    * - Wake-up
      - falls to 0
@@ -198,24 +198,26 @@ Wake-up to the first valid sample
     1. Set SEL to the channel you will read, before or during power-down.
     2. Take PD low.
     3. Discard every ADC sample taken within 50 us of the PD edge (wake_up, at most 50 us at
-       every corner). IOUT is within 1 uA of its settled value 8.2 to 15.4 us after the edge
-       in the run: 15.4 us at ss_cold after a power-down held since power-up, and at most
-       13.6 us over 10 mismatch samples at ss_cold after a 0.5 us pulse (wake_up_mismatch).
+       every corner). IOUT is within 1 uA of its settled value 9.9 to 16.4 us after the edge
+       in the run: 16.4 us at ss_cold after a power-down held since power-up, and at most
+       15.3 us over 10 mismatch samples at ss_cold after a 0.5 us pulse (wake_up_mismatch).
+       Each figure also requires IOUT to settle within 2 uA of its running value.
     4. Take the first sample after that. At 50 kHz it is the third.
 
-    IOUT stays within 5 uA of zero for the first 6 to 14 us while the bias and the amplifier's
-    gates charge, then overshoots as the loop closes. At ss_cold it swings to -144 uA at
-    VIN0 = 1.0 V and to +93 uA at 2.0 V; over the five corners it reaches -182 and +123 uA,
-    both at ss_rlow. Your ADC input must tolerate that excursion for the length of the
-    wake-up.
+    IOUT stays near zero while the bias and the amplifier's gates charge, then overshoots as
+    the loop closes; the integrator waits at its balance point until the loop first comes into
+    range. At ss_cold IOUT swings to -134 uA at VIN0 = 1.0 V and to +93 uA at 2.0 V; over the
+    five corners it reaches -171 and +125 uA, both at ss with low resistors. Your ADC input
+    must tolerate that excursion for the length of the wake-up.
 
 Channel change to the first valid sample
     1. Change SEL right after a sample.
     2. Take the next sample no earlier than 10 us after the SEL edge (channel_switch, at most
-       10 us at every corner). IOUT is within 1 uA of its new value 2.0 to 3.2 us after the
-       edge in the run, so at 50 kHz the next sample, 20 us later, is valid.
+       10 us at every corner). IOUT is within 1 uA of its new value 3.8 to 5.6 us after the
+       edge in the run, so at 50 kHz the next sample, 20 us later, is valid. The type-2 loop's
+       slow pole near fz sets most of that time.
 
-    An unselected input couples into IOUT through its off switch: at most 7.3e-8 uA from two
+    An unselected input couples into IOUT through its off switch: at most 9.2e-8 uA from two
     25 kHz full-range sines (channel_crosstalk), at the simulator's floor. Each code's IOUT
     sits within 0.28 uA of its own input's ideal value at tt (channel_select).
 
@@ -751,7 +753,7 @@ Special cases
 
 Start-up
     The bias block has a start-up injector. IOUT settles within 1 % of its final value at most
-    15.7 us after VDD crosses 97 % of its final value, for supply ramps of 10 us and 1 ms from
+    19.5 us after VDD crosses 97 % of its final value, for supply ramps of 10 us and 1 ms from
     0 V (row startup, worst at ss_cold, in the run above). The CTAT share of IB_AMP waits for
     the CTAT cell, so start-up is about 5 us slower than with the core's current alone
     (doc/failures.rst, Bias).
@@ -759,18 +761,26 @@ Start-up
 Supply current away from typical
     The quiescent row holds tt alone, with the DAC at full code (z = +15); quiescent_corners
     holds the same bench at every corner to the same 60 uA. The amplifier's bias and the
-    push-pull idle go as 1/R, so the supply current is highest with low resistors: 56.1 uA at
-    ss_rlow and 55.4 uA at ff_hot, 38.3 uA at ff_rhigh, in the run above.
+    push-pull idle go as 1/R, so the supply current is highest with low resistors: 58.8 uA at
+    ss_rlow, in the run above, and 40.1 uA at ff_rhigh, the lowest. The integrating path and
+    the gate clamp cost 2.3 uA of it at tt.
 
 25 kHz tracking
-    IOUT follows a full-scale 25 kHz sine with a residue of 1.00 to 2.51 uA after fitting
-    offset, gain and delay, and THD of -44.1 to -37.2 dB, both worst at ff_rhigh and best at
-    ss_rlow. Both are stretch rows, and both are missed: the loop lags IOUT most through
-    crossover, where each half runs at its idle current, which follows the 1/R bias. The model
-    predicts the same residue from the amplifier block's phase at 25 kHz (model table). For an
-    8-bit ADC with an LSB of 0.78 uA this is up to three LSB at 25 kHz. The residue falls in
-    proportion to the input frequency: the model's figures at 10 and 5 kHz are in the same
-    table. doc/failures.rst records four attempts and the cost of the 1/R bias.
+    IOUT follows a full-scale 25 kHz sine with a residue of 0.79 to 2.14 uA after fitting
+    offset, gain and delay, and THD of -48.2 to -39.4 dB, both worst at ff_rhigh and best at
+    ss_rlow. Both are stretch rows, and both are missed except THD at ss_rlow. The type-2 loop
+    removes the delay, and what is left is the crossover of the class-AB halves: IOUT lags at
+    each zero crossing, where each half runs at its idle current, and rings near fz after it.
+    The model carries the zero in its loop and predicts the residue within about a fifth at
+    every corner (model table). For an 8-bit ADC with an LSB of 0.78 uA the residue is up to
+    2.7 LSB at 25 kHz. It falls faster than in proportion to the input frequency: the model
+    gives 0.28 uA at 10 kHz and 0.088 uA at 5 kHz at tt. doc/failures.rst records the attempts.
+
+Large signals
+    The overdrive_recovery row holds the worst case for the integrator and the gates: VIN0 at
+    VDD for 100 us on the selected channel, then SEL to VIN1 = 1.0 V. IOUT is within 1 uA of
+    VIN1's value 4.9 to 7.0 us after the edge, ff_rhigh worst, in the run above, and peaks at
+    about 236 uA during the overdrive, where the gate clamp holds GP. OVERRANGE_TEXT
 
 Mismatch
     The CI rows hold mismatch at typical with 10 to 20 fixed-seed samples, and wake_up_mismatch
@@ -810,15 +820,12 @@ Untrimmed part
 Planted faults
     The sign-off run plants four circuit faults, each in a copy, and must see a row fail: the
     start-up injector's gate on VDD (caught by startup), the start-up's injection path left
-    ungated in power-down (caught by powerdown_current), the coupling capacitors wired from
-    GP to X as a textbook Miller capacitor (caught by phase_margin), and the bias block's PD
-    inverter with its PMOS gate on the core node pa, which powers up and runs but stays asleep
-    after every power-down (caught by wake_up). The first three were caught in the run above.
-    The fourth postdates it: on a patched copy at tt, wake_up reads its 74.45 us window against
-    50 us, where the wake figure without the level check read 0 us. The third also moves the model: the amplifier block's phase at 25 kHz turns
-    into a lead of 0.8 to 1.1 us, and the model's 25 kHz residue at tt rises from 1.65 to
-    18.8 uA (``signoff sim signoff/bazvi.toml model --corner tt`` on a patched copy at commit
-    224acad, before the 1/R bias). Each drawn block's configuration plants one connectivity
+    ungated in power-down (caught by powerdown_current), the twelve coupling capacitors wired
+    from GP to X as a textbook Miller capacitor (caught by phase_margin, -41.5 degrees at tt),
+    and the bias block's PD inverter with its PMOS gate on the core node pa, which powers up and
+    runs but stays asleep after every power-down (caught by wake_up, which reads its 74.45 us
+    window at tt, where the wake figure without the level check read 0 us). All four were
+    caught in the run above. MODEL_FAULT_TEXT Each drawn block's configuration plants one connectivity
     slip in its layout script, and LVS caught all three in the run above: a mirror cascode's
     drain left off IOUT, a gain switch finger's drain left off its segment node, and a DAC
     steering cascode's drain left off X.
@@ -826,9 +833,10 @@ Planted faults
 Area
     The output mirror, the gain string and the DAC are drawn; their boxes come from the run
     above (rows mirror_area, gain_area and dac_area). ``make area`` (``scripts/area.py``, run
-    at bd25c59) estimates each block still on its schematic as its gate area times the
-    overhead that the drawn blocks show together (3.35), plus its res_high_po strips at their
-    pitch and its MIM plates. The total leaves out the top cell's wiring and spacing.
+    at 7d4e168) estimates each block still on its schematic as its gate area times the
+    overhead that the drawn blocks show together (2.29, down from 3.35 with the folded mirror),
+    plus its res_high_po strips at their pitch and its MIM plates. The total leaves out the top
+    cell's wiring and spacing.
 
     .. list-table:: Block areas
        :header-rows: 1
@@ -838,8 +846,8 @@ Area
          - Area (um2)
          - Source
        * - Output mirror
-         - 426.7 x 111.3 um
-         - 47,499
+         - 138.0 x 200.9 um
+         - 27,723
          - drawn
        * - Gain string
          - 70.8 x 84.2 um
@@ -851,20 +859,20 @@ Area
          - drawn
        * - Bias
          - not drawn
-         - 48,300
+         - 44,700
          - estimate: 3,401 um2 of gate, 36,512 um2 of strip, 400 um2 of MIM
        * - Amplifier
          - not drawn
          - 21,800
-         - estimate: 4,998 um2 of gate, 56 um2 of strip, 5,000 um2 of MIM
+         - estimate: 6,172 um2 of gate, 56 um2 of strip, 7,656 um2 of MIM
        * - Multiplexer
          - not drawn
-         - 460
+         - 310
          - estimate: 136 um2 of gate
        * - Total
          - 
-         - 135,000
-         - 0.135 mm2, about six times the class-A ancestor's 0.022 mm2
+         - 111,500
+         - 0.112 mm2, about five times the class-A ancestor's 0.022 mm2
 
 Drawn blocks
     Each drawn block has its own configuration with one locked row on the block alone at tt,
@@ -880,7 +888,7 @@ Drawn blocks
        * - Output mirror
          - 84 devices, 8 ports
          - full_scale_copy, at most 2 %
-         - 0.038 %, ss_cold
+         - 0.023 %, ss_cold
        * - Gain string
          - 141 devices, 9 ports
          - x_capacitance, at most 150 fF at X

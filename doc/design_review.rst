@@ -6,8 +6,10 @@ corner, with real loads and parasitics, and recomputing its budgets. The table k
 finding, what was done about it and what covers it now. A second review of the plan added
 case Z1. A measured review of the first circuit added F1 to F4, a review of their repairs P1
 to P5, and the crossings record C1 to C3. A measured review of the signed-off converter added
-D1 to D5, and a review of the plan for the multiplexer and power-down added M1 to M4. D1 and
-D5 are not repaired in this design and D4 only in part; the table says so in each. "Bench row" means a row of ``signoff/bazvi.toml`` or of the locked limits it includes.
+D1 to D5, a review of the plan for the multiplexer and power-down added M1 to M4, a review of
+the landed modes and the loop plan L1 to L3, and a review of the type-2 loop plan C1, C3 and C4
+(its C2 and C5 concern the control pins, which are not built yet). D1 and C1 are repaired only
+in part and D4 only in part; the table says so in each. "Bench row" means a row of ``signoff/bazvi.toml`` or of the locked limits it includes.
 
 .. list-table::
    :header-rows: 1
@@ -197,10 +199,12 @@ D5 are not repaired in this design and D4 only in part; the table says so in eac
        budget: the crossover moves about 2.6 times between idle and full scale, so more gm1
        (tail doubled, 1.00 uA and -44.8 dB) costs the margin (53 degrees).
      - Serious
-     - Not repaired in this design; it is the next work on the loop: flatten the loop gain over
-       output level, keep C_X low, then spend the quiescent budget on gm1.
-     - Project rows tracking_25k (2.51 uA worst, ff_rhigh) and thd_25k (-37.2 dB worst,
-       ff_rhigh) in the whole run at 48002bd, stretch, missed and listed in signoff/pending.
+     - Partly repaired: the loop is type 2 below its crossover (L1), which raises the loop
+       gain at 25 kHz four times at the same crossover; the residue left is the crossover of
+       the class-AB halves, which three recorded attempts could not bring under 1 uA within
+       the 55 degrees (doc/failures.rst, Type-2 loop).
+     - Project rows tracking_25k (2.14 uA worst, ff_rhigh) and thd_25k (-39.4 dB worst,
+       ff_rhigh) in the whole run named in the README's results, stretch, missed and listed in signoff/pending.
    * - D2
      - The amplifier's PMOS output-side fold cascode XMPCB was 0.027 V into triode at ff_hot,
        because the w=1 l=20 diode that set vbpc followed the bias spread with its own VSG.
@@ -222,20 +226,22 @@ D5 are not repaired in this design and D4 only in part; the table says so in eac
      - The IP is about six times the class-A ancestor's area (0.13 to 0.15 mm2 estimated), and
        the mirror's box is about 40 % empty.
      - Minor
-     - Partly repaired: the gain string and the DAC are drawn, and each drawn block's box is a
-       reported row; the mirror is folded into two dimensions with the loop work of D1, and
-       the non-precision bias strips and the MIM placement wait for those blocks' layouts.
-     - Reported rows mirror_area (47,499 um2), gain_area (5,959 um2) and dac_area
-       (10,976 um2) in the whole run at bd25c59; make area (scripts/area.py) estimates the
-       undrawn blocks, about 0.135 mm2 in all (datasheet, Area).
+     - Partly repaired: the gain string and the DAC are drawn, each drawn block's box is a
+       reported row, and the mirror is folded into two dimensions (D5); the non-precision bias
+       strips and the MIM placement wait for those blocks' layouts.
+     - Reported rows mirror_area (27,723 um2, from 47,499), gain_area (5,959 um2) and dac_area
+       (10,976 um2) in the whole run named in the README's results; make area (scripts/area.py) estimates the undrawn blocks.
    * - D5
      - The mirror is a one-dimensional centroid without the planned dummy ring, so a quadratic
        gradient does not cancel and the cascode rows have no dummies.
      - Minor
-     - Not repaired in this design; the mirror is redrawn as a two-dimensional common-centroid
-       array with a full dummy ring after the loop work of D1.
-     - Rows full_scale_copy and zero_scale_spread on the drawn mirror; no simulation has a
-       gradient.
+     - Each half is a 3 x 7 common-centroid array with the push-pull unit at its centre, inside
+       a full ring of shorted dummies, with a dummy at each end of the cascode row; every
+       device is drawn as two halves of W/2 in opposite orientations. The ring's dummies are
+       narrower or shorter than a unit, to keep the box near 28,000 um2.
+     - Rows full_scale_copy (signoff/bazvi_mirror.toml) and zero_scale_spread (0.51 uA, 3 sigma
+       at ss_cold) in the whole run named in the README's results; tests/test_layout.py checks the centre, the ring and both
+       orientations. No simulation has a gradient.
    * - M1
      - After a short power-down the start-up's sense node sd stays high, so the start-up fires
        only about 31 us after PD rose, and IOUT settles 41 us after a 0.5 us pulse at ss_cold.
@@ -274,3 +280,65 @@ D5 are not repaired in this design and D4 only in part; the table says so in eac
        signoff/bazvi_dac.toml (12.4 fF), and project rows gain_trim_dnl (0.087 step, ss_rlow)
        and zero_trim_dnl (0.0085 step, ff_rhigh), all in the whole run at bd25c59; each
        block's layout fault, which LVS catches.
+   * - L1
+     - The loop plan cannot reach tracking_25k or thd_25k: at ff_rhigh the delay is 336 ns at
+       1.5 V against 67 to 135 ns at the ends, and more gm1 runs into the X pole's margin limit
+       (three times the tail with 40 kohm of degeneration: 1.20 uA at 47.4 degrees).
+     - Serious
+     - An integrating path beside the input pair makes the loop type 2 (fz 81 kHz at tt,
+       58 kHz at ff_rhigh, at least 6.1 times below the idle crossover at every corner). The
+       loop gain at 25 kHz rose four times and the fitted delay fell to a few ns, but the
+       residue is now the class-AB crossover itself: 2.14 uA and -39.4 dB at ff_rhigh against
+       the trial's 2.39 uA and -38.5 dB as built, at 62.4 degrees of full-scale margin there
+       and +2.3 uA of supply at tt. The trial read the residue from the closed loop's phase,
+       these figures from the trimmed transient, so they compare as methods differ. Three
+       attempts with a higher fz are recorded in doc/failures.rst.
+     - Rows phase_margin (58.0 degrees worst, ss_cold), tracking_25k and thd_25k (stretch,
+       pending) in the whole run named in the README's results; the stability bench prints fz, its ratio to the idle crossover and the
+       margins at zero and full scale; doc/bode.png.
+   * - L2
+     - The wake bench timed IOUT against its own last 5 us, so a converter that never woke read
+       0 us; the channel bench had the same form.
+     - Major
+     - The wake, channel and overdrive figures also require the settled IOUT to lie within
+       2 uA of the running value for the same input and at least half the ideal magnitude, or
+       they read their whole window.
+     - Rows wake_up (16.4 us), channel_switch (5.6 us) and overdrive_recovery (7.0 us) in
+       the whole run named in the README's results; tests/test_measure.py (dead record, wrong level, both window orders) and
+       tests/test_posts.py; fault bias_inverter_gate_on_pa, under which the converter stays
+       asleep after a power-down, caught by wake_up.
+   * - L3
+     - A new user met the results before the set-up, signoff/pending named a run that no longer
+       held its figures, LVS and make layout counted devices differently with no word why, and
+       case names such as "ss_cold temp=70" contradicted the corner's own temperature.
+     - Minor
+     - The README opens with a quick start; every figure names its run; the device counts are
+       explained under Drawn blocks; the results tables name a case's temperature and supply
+       in words.
+     - tests/test_docs.py; the README and doc/datasheet.rst as they stand.
+   * - C1
+     - Nothing limited the integrator's wind-up: an input past the range, a wake-up or a 1 V
+       channel change would leave C_I far from balance and take 8 to 45 us to unwind.
+     - Serious
+     - Partly as planned: native diodes clamp C_I within about 0.4 V of its balance point, and
+       from power-down until the aux pair first comes into range C_I rests on that point. The
+       aux output does not open while the main pair is out of range, since every switch that
+       did made the operating point fail to converge (doc/failures.rst). A gate clamp holds GP
+       above twice the full-scale level, because the gates themselves, pulled to VSS by an
+       input at VDD, took 13 us to slew back.
+     - Project row overdrive_recovery, every corner (7.0 us worst, ff_rhigh, against 10 us),
+       channel_switch and wake_up in the whole run named in the README's results; the over-range record in doc/datasheet.rst.
+   * - C3
+     - The zero and the aux pair's gate cost about 6.5 degrees at full scale against 2.8 left.
+     - Serious
+     - The aux pair is w = 4 l = 4 and counts in C_X, the coupling MIM grew to 15 pF, and the
+       redrawn mirror put less capacitance on X; no degeneration was needed.
+     - Row phase_margin (58.0 degrees worst, ss_cold; 62.4 degrees at ff_rhigh) in the whole run named in the README's results.
+   * - C4
+     - A standing current drawn from the folds would raise the push-pull idle, and the path's
+       current breaks quiescent_corners.
+     - Major
+     - Each fold gets the gm_b pair's standing current back from a matched half PMOS unit. The
+       path costs 1.9 uA at tt and the gate clamp 0.4 uA more; no cut elsewhere pays for it
+       (doc/failures.rst), and both quiescent rows stay met.
+     - Rows quiescent (48.3 uA at tt) and quiescent_corners (58.8 uA worst, ss_rlow) in the whole run named in the README's results.

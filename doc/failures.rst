@@ -27,6 +27,11 @@ Benches
   at tt. The same fault found no rising -135 degree crossing for fz, so the bench reads fz as
   0 there rather than stopping.
 
+- make crossings read every blk_amp_headroom run as failed once the bench probed the
+  integrator's devices too. Cause: signoff's one-line summary of a bench shows its first 25
+  figures, and iout_bad_cases and amp_margin came last. Fix: the bench prints those two before
+  the per-device margins; amp_margin is the least of them all.
+
 Gain-trim string
 ----------------
 

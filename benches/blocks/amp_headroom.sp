@@ -94,16 +94,20 @@ foreach code 0 1
   end
 end
 
-* Print each device's worst, then the worst of all
+* Print the worst of all and the bad cases, then each device's worst
+* The summary first, since signoff's one-line summary of a bench shows its first 25 figures.
 let amp_margin = 10
 foreach dev $pdevs $ndevs $vdevs
   let m = worst_$dev
-  echo "{$dev}_margin = $&m"
   if m < amp_margin
     let amp_margin = m
   end
 end
 echo "amp_margin = $&amp_margin"
 echo "iout_bad_cases = $&bad_cases"
+foreach dev $pdevs $ndevs $vdevs
+  let m = worst_$dev
+  echo "{$dev}_margin = $&m"
+end
 .endc
 .end

@@ -92,9 +92,9 @@ five corners, except the cases at the end, which name their own runs.
 
 | Mode | PD | SEL1, SEL0 | Supply current | IOUT |
 |---|---|---|---|---|
-| Run | 0 | 0, 1 or 2 | 38.3 to 56.1 uA at full DAC code (46.0 at tt), 33.4 to 49.6 uA at z = 0 | the selected input's conversion |
+| Run | 0 | 0, 1 or 2 | 40.1 to 58.8 uA at full DAC code (48.3 at tt), 35.3 to 52.3 uA at z = 0 | the selected input's conversion |
 | Zero check | 0 | 3 | as Run | the converter's zero-scale error, with every sensor still connected |
-| Power-down | 1 | any | at most 2.7 nA | off: at most 0.25 nA into the ADC load |
+| Power-down | 1 | any | at most 3.0 nA | off: at most 0.25 nA into the ADC load |
 | Wake-up | falls to 0 | any | rises to the Run figure | swings before it settles; see below |
 
 In power-down the bias core, its start-up and the CTAT cell stop, every bias output rests at
@@ -107,15 +107,17 @@ follows SEL. X rests at VREF through the gain string.
 1. Set SEL to the channel you will read. You may set it before or during power-down.
 2. Take PD low.
 3. Discard every ADC sample taken within 50 us of the PD edge (wake_up, at most 50 us at
-   every corner). IOUT is within 1 uA of its settled value 8.2 to 15.4 us after the edge in
-   the run: 15.4 us at ss_cold after a power-down held since power-up, and at most 13.6 us
-   over 10 mismatch samples at ss_cold after a 0.5 us pulse (wake_up_mismatch).
+   every corner). IOUT is within 1 uA of its settled value 9.9 to 16.4 us after the edge in
+   the run: 16.4 us at ss_cold after a power-down held since power-up, and at most 15.3 us
+   over 10 mismatch samples at ss_cold after a 0.5 us pulse (wake_up_mismatch). Each figure
+   also requires IOUT to settle within 2 uA of the value that the same input gives while
+   running, so a converter that stays asleep reads the whole window.
 4. Take the first sample after that. At 50 kHz it is the third.
 
-IOUT stays within 5 uA of zero for the first 6 to 14 us while the bias and the amplifier's
-gates charge, then overshoots as the loop closes. At ss_cold it swings to -144 uA at
-VIN0 = 1.0 V and to +93 uA at 2.0 V; over the five corners it reaches -182 and +123 uA, both
-at ss with low resistors. Your ADC input must tolerate that excursion for the length of the
+IOUT stays near zero while the bias and the amplifier's gates charge, then overshoots as the
+loop closes; the integrator waits at its balance point until the loop first comes into range.
+At ss_cold IOUT swings to -134 uA at VIN0 = 1.0 V and to +93 uA at 2.0 V; over the five
+corners it reaches -171 and +125 uA, both at ss with low resistors. Your ADC input must tolerate that excursion for the length of the
 wake-up.
 
 ![Wake-up](doc/wake.png)
@@ -124,10 +126,11 @@ wake-up.
 
 1. Change SEL right after a sample.
 2. Take the next sample no earlier than 10 us after the SEL edge (channel_switch, at most
-   10 us at every corner). IOUT is within 1 uA of its new value 2.0 to 3.2 us after the
-   edge in the run, so at 50 kHz the next sample, 20 us later, is valid.
+   10 us at every corner). IOUT is within 1 uA of its new value 3.8 to 5.6 us after the
+   edge in the run, so at 50 kHz the next sample, 20 us later, is valid. The type-2 loop's
+   slow pole near fz sets most of that time.
 
-An unselected input couples into IOUT through its off switch: at most 7.3e-8 uA from two
+An unselected input couples into IOUT through its off switch: at most 9.2e-8 uA from two
 25 kHz full-range sines (channel_crosstalk), at the simulator's floor. Each code's IOUT sits within 0.28 uA of its own input's ideal value at tt
 (channel_select).
 
@@ -183,9 +186,20 @@ the results:
 
 | Block | Script | Box | LVS | Locked row on the block alone | Planted layout fault |
 |---|---|---|---|---|---|
-| Output mirror | `layout/bazvi_mirror.py` | 426.7 x 111.3 um, 47,499 um2 | 84 devices, 8 ports match | full_scale_copy: 0.011 to 0.038 % against 2 % | a cascode drain left off IOUT |
+| Output mirror | `layout/bazvi_mirror.py` | 138.0 x 200.9 um, 27,723 um2 | 84 devices, 8 ports match | full_scale_copy: 0.011 to 0.023 % against 2 % | a cascode drain left off IOUT |
 | Gain string | `layout/bazvi_gain.py` | 70.8 x 84.2 um, 5,959 um2 | 141 devices, 9 ports match | x_capacitance: 55 to 68 fF at X against 150 fF | one switch finger's drain left off its segment node |
 | Zero DAC | `layout/bazvi_dac.py` | 108.9 x 100.8 um, 10,976 um2 | 117 devices, 9 ports match | x_capacitance: 9.7 to 12.4 fF at X against 50 fF | one steering cascode's drain left off X |
+
+`make layout` prints 236, 145 and 139 devices for the three blocks, every transistor and strip
+it draws; LVS counts 84, 141 and 117, because Netgen drops the dummies, which have gate, source
+and drain on one rail, and merges the mirror's half-width devices back into the netlist's units.
+
+Each mirror half is a 3 x 7 common-centroid array with the push-pull unit at its centre, inside
+a full ring of dummies, and a cascode row of 21 with its push-pull cascode in the middle and a
+dummy at each end. Every device is drawn as two halves of W/2 in opposite orientations, so each
+group holds both. The ring's dummies have the unit's L and a narrower W above and below, and
+the unit's W and a shorter L at the sides, which keeps the box near 28,000 um2; a ring of
+full-size units would have cost about 24 more units a half.
 
 The gain string's unit strips are identical, with the 16, 8, 4, 2 and 1-strip segments
 interdigitated in one array and a dummy strip at each end; the ten base strips have their own
@@ -202,22 +216,32 @@ worst) and zero_trim_dnl 0.0034 to 0.0085 step across the sign change (ff_rhigh 
 against 0.5 step. A capacitance-only extraction keeps every resistance and size, so these
 equal the schematics' to within the solver's tolerance.
 
-Against the whole run before the two blocks were drawn (`.ci/run` at adcbe35, the same
-benches on their schematics with estimated wire loads), phase_margin falls by 0.23 to 0.29
-degrees at every corner (60.0 degrees worst, ss_cold) and phase_margin_hot_low_r by 0.23, and
-settling moves by less than 0.001 us. full_scale, zero_scale, inl, quiescent and
-full_scale_temperature are unchanged to four digits, and the other nominal rows move by less
-than 0.3 %, except the two that read at the simulator's floor (powerdown_current 2.66 to
-2.69 nA, channel_crosstalk 8.5e-8 to 7.3e-8 uA). The rows over fixed-seed mismatch samples
-move by up to 7 % (full_scale_mismatch 1.354 to 1.292 %, zero_scale_spread 0.566 to
-0.594 uA, zero_drift 0.032 to 0.030 uA), because an extracted netlist lists its devices in
-another order, so the same seeds give each device another draw.
+Against the whole run before the type-2 loop and the redrawn mirror (bd25c59), the loop's
+work shows in these rows, each worst case over the five corners:
+
+| Row | Before | Now | Why |
+|---|---|---|---|
+| tracking_25k | 2.51 uA | 2.14 uA | loop gain at 25 kHz four times higher; the crossover of the halves is left |
+| thd_25k | -37.2 dB | -39.4 dB | as tracking_25k |
+| phase_margin | 60.0 deg | 58.0 deg | the zero costs about 4 degrees at full scale, won back in part by 15 pF of coupling and the mirror's lower X capacitance |
+| settling | 3.15 us | 8.93 us | the slow pole near fz that a type-2 loop adds to a small step |
+| channel_switch | 3.18 us | 5.58 us | as settling |
+| wake_up | 15.4 us | 16.4 us | the integrator starts from its balance point once the loop closes |
+| quiescent, tt | 46.1 uA | 48.3 uA | 1.9 uA for the integrating path, 0.4 uA for the gate clamp |
+| quiescent_corners | 56.1 uA | 58.8 uA | as quiescent, at ss_rlow |
+| noise | 5.1 nA | 7.3 nA | the aux pair's noise leads below fz |
+| mirror_area | 47,499 um2 | 27,723 um2 | the two-dimensional mirror |
+
+The rows over fixed-seed mismatch samples move by up to 25 % (zero_scale_mismatch 0.432 to
+0.327 uA, zero_scale_spread 0.594 to 0.506 uA), because the new devices and the redrawn mirror
+change the order in which ngspice lists its devices, so the same seeds give each device another
+draw.
 
 `make area` prints each drawn block's box and an estimate for each block still on its
 schematic (`scripts/area.py`): its gate area times the overhead that the three drawn blocks
-show together, 3.35, plus its resistor strips at their pitch and its MIM plates. Run at
-bd25c59, it gives about 456 um2 for the multiplexer, 48,300 um2 for the bias and
-21,800 um2 for the amplifier, and 0.135 mm2 for the whole converter before its top-level
+show together, 2.29, plus its resistor strips at their pitch and its MIM plates. Run at
+7d4e168, it gives about 310 um2 for the multiplexer, 44,700 um2 for the bias and
+21,800 um2 for the amplifier, and 0.112 mm2 for the whole converter before its top-level
 wiring.
 
 ![Output mirror](doc/mirror_layout.png)
@@ -311,37 +335,37 @@ The model's own figures at the same codes, as model / transistors where the row 
 <!-- results: end -->
 
 The quiescent row holds the zero-scale DAC at full code (z = +15), whose 7.5 uA flows into the
-ADC load; at z = 0 the same bench reads 40.5 uA at tt. quiescent_corners holds the same bench
+ADC load; at z = 0 the same bench reads 42.7 uA at tt. quiescent_corners holds the same bench
 at every corner to the same 60 uA. The amplifier's bias and the push-pull idle come from a PTAT
-plus CTAT sum that goes as 1/R, so the supply current spans 38.3 uA (ff_rhigh) to 56.1 uA
-(ss_rlow) in the run, where a copy of the constant-gm core ran to 65.2 uA at ff_hot
-(doc/failures.rst, Bias).
+plus CTAT sum that goes as 1/R, so the supply current spans 40.1 uA (ff_rhigh) to 58.8 uA
+(ss_rlow) in the run. The integrating path costs 1.9 uA of it at tt and the gate clamp 0.4 uA,
+and no cut elsewhere pays for them yet (doc/failures.rst, Type-2 loop).
 
 At 25 kHz the residue after fitting offset, gain and delay is missed at every corner against
-the 1 uA stretch row, and so is THD against -48 dB; the ADC that Bazvi feeds has an LSB of
-0.78 uA ("Voltage-to-current converter in CMOS technology for an analog/digital converter of a
-system on chip", section 4.1). The loop delays IOUT most through crossover, where each half's
-gm is that of its idle current. The idle follows the 1/R bias, so the residue is worst with
-high resistors (2.51 uA and -37.2 dB at ff_rhigh) and best with low ones (1.00 uA and
--44.1 dB at ss_rlow). The model, which takes that delay from the amplifier block's phase at
-25 kHz at each input level, predicts 1.31 to 2.41 uA against the transistors' 1.00 to
-2.51 uA, within a third at every corner, and shows the residue falling in proportion to the
-input frequency.
-doc/failures.rst records four attempts, why the rest is out of reach at this idle current,
-and what the 1/R bias cost here.
+the 1 uA stretch row, and THD against -48 dB everywhere but ss_rlow; the ADC that Bazvi feeds
+has an LSB of 0.78 uA ("Voltage-to-current converter in CMOS technology for an analog/digital
+converter of a system on chip", section 4.1). The type-2 loop raised the loop gain at 25 kHz
+four times and took the fitted delay from 0.16 us to a few ns, so what is left is the crossover
+of the class-AB halves: a lag at each zero crossing, where each half runs at its idle current,
+and a ring near fz after it. The idle follows the 1/R bias, so the residue is worst with high
+resistors (2.14 uA and -39.4 dB at ff_rhigh) and best with low ones (0.79 uA and -48.2 dB at
+ss_rlow). The model, whose closed loop carries the zero, predicts MODEL_RANGE.
+doc/failures.rst records the attempts and why a higher zero costs the 55 degrees of margin.
 
 The three drawn blocks' own configurations pass whole (see Drawn blocks). The mirror headroom bench
 (blk_mirror_margin, GT = 0 so 1.5 times full-scale current at the low sheet, IOUT held at 1.15
-and 2.15 V) keeps every signal device at least 0.111 V above VDSAT at the five corners and
+and 2.15 V) keeps every signal device at least MIRROR_MARGIN V above VDSAT at the five corners and
 their crossings (doc/crossings.rst).
 
 Only `SIGNOFF PASS` is signed off, and all four runs end `SIGNOFF PASS`: every binding row is
-met, each drawn block's planted layout fault is caught by LVS, and the converter's three
+met, each drawn block's planted layout fault is caught by LVS, and the converter's four
 planted circuit faults are caught: the start-up injector's gate on VDD, the
-coupling capacitors wired from GP to X (which collapses the phase margin and turns the model's
-25 kHz delay into a lead), and the start-up's injection path left ungated in power-down, which
-powerdown_current catches. Two stretch rows, which gate nothing, are missed: the 25 kHz
-residue and THD. They stand in `signoff/pending` with their figures.
+coupling capacitors wired from GP to X (which collapses the phase margin), the start-up's
+injection path left ungated in power-down, which powerdown_current catches, and the bias's PD
+inverter with its PMOS gate on the core node, which leaves the converter asleep after a
+power-down and which wake_up catches. Two stretch rows, which gate nothing, are missed: the
+25 kHz residue and THD. They stand in `signoff/pending` with their figures, beside the three
+blocks that are not built yet.
 
 `make crossings` runs each block's shortest bench, the power-down, multiplexer and amplifier
 headroom benches among them, at the crossings of supply and temperature with every corner's
