@@ -72,10 +72,10 @@ class ModelError(ValueError):
     """Block data that the model cannot use."""
 
 
-def _table(values, shape, name):
-    """A finite float array of the given shape, or ModelError."""
+def _table(values, shape, name, kind=float):
+    """A finite array of the given shape and kind (float or complex), or ModelError."""
     try:
-        array = np.array(values, dtype=float)
+        array = np.array(values, dtype=kind)
     except (TypeError, ValueError):
         raise ModelError(f"{name} is not numeric") from None
     if array.shape != shape:
@@ -409,15 +409,7 @@ def fit_loop(frequency, vin, x_response, i_response):
     shape = (vin.size, frequency.size)
     responses = []
     for name, response in (("V(X) / VIN", x_response), ("IOUT / VIN", i_response)):
-        try:
-            array = np.array(response, dtype=complex)
-        except (TypeError, ValueError):
-            raise ModelError(f"loop {name} is not numeric") from None
-        if array.shape != shape:
-            raise ModelError(f"loop {name} has shape {array.shape}, {shape} expected")
-        if not np.isfinite(array).all():
-            raise ModelError(f"loop {name} holds a non-finite value")
-        responses.append(array)
+        responses.append(_table(response, shape, f"loop {name}", complex))
     closed, current = responses
     error = 1 - closed
     if np.any(np.abs(error) == 0) or np.any(np.abs(current) == 0):

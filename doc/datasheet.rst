@@ -825,7 +825,10 @@ Planted faults
     and the bias block's PD inverter with its PMOS gate on the core node pa, which powers up and
     runs but stays asleep after every power-down (caught by wake_up, which reads its 74.45 us
     window at tt, where the wake figure without the level check read 0 us). All four were
-    caught in the run above. MODEL_FAULT_TEXT Each drawn block's configuration plants one connectivity
+    caught in the run above. The third also moves the model: the rms error of its loop fit
+    to the amplifier block's closed loop rises from 0.076 to 0.451 at tt, and the model bench
+    refuses the part rather than give a 25 kHz figure (``signoff sim signoff/bazvi.toml model
+    --corner tt`` on a patched copy at 7d4e168). Each drawn block's configuration plants one connectivity
     slip in its layout script, and LVS caught all three in the run above: a mirror cascode's
     drain left off IOUT, a gain switch finger's drain left off its segment node, and a DAC
     steering cascode's drain left off X.

@@ -485,16 +485,20 @@ def plot_loop(data, style, path, footer):
                      label=f"{case.label}, {label}: PM {pm:.1f} deg at {ugf / 1e6:.2f} MHz")
         bottom.semilogx(frequency, phase, **style[case.label], linewidth=1.1)
         bottom.plot([ugf], [pm - 180], "o", color=style[case.label]["color"], markersize=3.5)
+    label_loop(top, bottom, "Loop gain, lowest-margin case of each corner (dots: crossover)", 6.5)
+    finish(fig, path, footer)
+
+
+def label_loop(top, bottom, title, legend_size):
+    """Axes, title and legend of a loop-gain plot; the legend goes where the phase leaves room."""
     top.axhline(0, color="0.5", linewidth=0.6)
     bottom.axhline(-180, color="0.5", linewidth=0.6)
     top.set_ylabel("Loop gain (dB)", fontsize=8)
     bottom.set_ylabel("Phase (deg)", fontsize=8)
     bottom.set_xlabel("Frequency (Hz)", fontsize=8)
-    top.set_title("Loop gain, lowest-margin case of each corner (dots: crossover)", fontsize=9)
-    # Put the legend where the phase leaves room
+    top.set_title(title, fontsize=9)
     handles, labels = top.get_legend_handles_labels()
-    bottom.legend(handles, labels, fontsize=6.5, loc="lower left")
-    finish(fig, path, footer)
+    bottom.legend(handles, labels, fontsize=legend_size, loc="lower left")
 
 
 def plot_bode(data, style, path, footer):
@@ -509,14 +513,7 @@ def plot_bode(data, style, path, footer):
         top.semilogx(frequency, gain_db, **line, linewidth=1.1, label=text)
         bottom.semilogx(frequency, phase, **line, linewidth=1.1)
         bottom.plot([ugf], [pm - 180], "o", color=line["color"], markersize=3.5)
-    top.axhline(0, color="0.5", linewidth=0.6)
-    bottom.axhline(-180, color="0.5", linewidth=0.6)
-    top.set_ylabel("Loop gain (dB)", fontsize=8)
-    bottom.set_ylabel("Phase (deg)", fontsize=8)
-    bottom.set_xlabel("Frequency (Hz)", fontsize=8)
-    top.set_title("Type-2 loop at idle and full scale (dots: crossover, dotted: fz)", fontsize=9)
-    handles, labels = top.get_legend_handles_labels()
-    bottom.legend(handles, labels, fontsize=6, loc="lower left")
+    label_loop(top, bottom, "Type-2 loop at idle and full scale (dots: crossover, dotted: fz)", 6)
     finish(fig, path, footer)
 
 

@@ -24,7 +24,7 @@ Then, from the project's root:
 
 | Command | What it prints | Takes |
 |---|---|---|
-| `make demo` | which blocks it simulates extracted, then the trimmed part's full-scale and zero-scale errors and its 25 kHz figures at tt, each row marked met or missed (tracking_25k and thd_25k are stretch rows, which gate nothing) | DEMO_TIME |
+| `make demo` | which blocks it simulates extracted, then the trimmed part's full-scale and zero-scale errors and its 25 kHz figures at tt, each row marked met or missed (tracking_25k and thd_25k are stretch rows, which gate nothing) | about 1.3 min at tt, while other runs shared the 8 cores |
 | `make signoff` | every row of the converter at every corner, the planted faults, and the verdict on its last line | SIGNOFF_TIME |
 
 `.ci/run` does what CI does: it installs the packages, runs `make test`, draws the blocks and
@@ -349,7 +349,8 @@ four times and took the fitted delay from 0.16 us to a few ns, so what is left i
 of the class-AB halves: a lag at each zero crossing, where each half runs at its idle current,
 and a ring near fz after it. The idle follows the 1/R bias, so the residue is worst with high
 resistors (2.14 uA and -39.4 dB at ff_rhigh) and best with low ones (0.79 uA and -48.2 dB at
-ss_rlow). The model, whose closed loop carries the zero, predicts MODEL_RANGE.
+ss_rlow). The model, whose closed loop carries the zero, predicts 0.94 to 2.09 uA of residue against the transistors' 0.79 to
+2.14 uA, within about a fifth at every corner, and THD within 2 dB.
 doc/failures.rst records the attempts and why a higher zero costs the 55 degrees of margin.
 
 The three drawn blocks' own configurations pass whole (see Drawn blocks). The mirror headroom bench
