@@ -223,7 +223,7 @@ Channel change to the first valid sample
 
 Cases a SoC can get wrong
     The modes bench (``signoff sim signoff/bazvi.toml modes --corner C --samples 0 -j 1``, one
-    run at each of the five corners at commit 48002bd) runs three pin sequences in one
+    run at each of the five corners at commit 7d4e168) runs three pin sequences in one
     transient at the nominal codes (GT = 13, z = 0), with every pin edge 50 ns. IOUT levels
     are untrimmed, so they move with the corner's resistors.
 
@@ -236,18 +236,18 @@ Cases a SoC can get wrong
        * - SEL changed during power-down
          - running on VIN0 = 1.0 V, PD high, SEL 0 to 1 (VIN1 = 2.0 V) 10 us later, PD low
            10 us after that
-         - wakes onto VIN1; dips at most 13 uA below zero (VIN0's value is -85 to
-           -119 uA), then is within 1 uA of VIN1's value 8.9 to 14.4 us after the PD edge
-           (ss_cold worst), overshooting it by at most 3.6 uA
+         - wakes onto VIN1; dips at most 0.14 uA below VIN0's value (-85 to
+           -119 uA) on the way, then is within 1 uA of VIN1's value 11.0 to 17.8 us after the PD edge
+           (ss_cold worst), overshooting it by at most 10.4 uA
        * - PD pulse shorter than the wake-up
          - PD high for 0.5 us, low for 3 us, high again for 0.5 us, then low
          - each PD rise powers the converter down again and the wake-up starts over; within
-           1 uA 8.5 to 13.7 us after the last PD fall (12.0 to 17.3 us after the first), at
-           most 6.1 uA below zero on the way and 3.8 uA above its value
+           1 uA 10.2 to 14.9 us after the last PD fall (13.7 to 18.4 us after the first), at
+           most 4.8 uA below zero on the way and 9.6 uA above its value
        * - SEL changed again before settling
          - SEL 0 to 1, then 1 to 2 (VIN2 = 1.5 V, both bits in one edge) 1 us later
-         - follows the last code; it had moved from VIN0's value to between +9.6 and +58 uA
-           toward VIN1's, and is within 1 uA of VIN2's value 0.71 to 1.03 us after the
+         - follows the last code; it had moved from VIN0's value to between +9.8 and +59 uA
+           toward VIN1's, and is within 1 uA of VIN2's value 1.2 to 3.7 us after the
            second edge
 
     So count the wake-up's 50 us from the last PD fall, and the channel change's 10 us from
@@ -780,7 +780,48 @@ Large signals
     The overdrive_recovery row holds the worst case for the integrator and the gates: VIN0 at
     VDD for 100 us on the selected channel, then SEL to VIN1 = 1.0 V. IOUT is within 1 uA of
     VIN1's value 4.9 to 7.0 us after the edge, ff_rhigh worst, in the run above, and peaks at
-    about 236 uA during the overdrive, where the gate clamp holds GP. OVERRANGE_TEXT
+    about 236 uA during the overdrive, where the gate clamp holds GP. The overrange bench (``signoff sim signoff/bazvi.toml
+    overrange --corner C --samples 0``, one run at each corner at commit 7d4e168, no row judges
+    it) takes VIN0 0.1 V past each end for 20 us and back to 1.5 V, then steps it from 1.0 to
+    2.0 V, each return level-checked against the running value:
+
+    .. list-table:: Large-signal recovery, within 1 uA
+       :header-rows: 1
+
+       * - Corner
+         - 2.1 V back to 1.5 V
+         - 0.9 V back to 1.5 V
+         - 1.0 to 2.0 V step
+         - Overshoot after the step
+       * - tt
+         - 4.89 us
+         - 4.07 us
+         - 4.86 us
+         - 8.0 uA
+       * - ss_cold
+         - 4.99 us
+         - 4.19 us
+         - 5.42 us
+         - 6.9 uA
+       * - ff_hot
+         - 4.58 us
+         - 3.73 us
+         - 4.29 us
+         - 9.1 uA
+       * - ss_rlow
+         - 4.04 us
+         - 3.19 us
+         - 3.80 us
+         - 9.1 uA
+       * - ff_rhigh
+         - 5.52 us
+         - 4.97 us
+         - 5.56 us
+         - 6.5 uA
+
+    IOUT reaches its new level within 1 to 2 us, overshoots it by 3 to 9 uA, and the type-2
+    loop's slow pole near fz sets the rest. An input 0.1 V past the range is still converted
+    linearly (about +-107 uA at ss_cold).
 
 Mismatch
     The CI rows hold mismatch at typical with 10 to 20 fixed-seed samples, and wake_up_mismatch

@@ -139,15 +139,15 @@ An unselected input couples into IOUT through its off switch: at most 9.2e-8 uA 
 ### Cases a SoC can get wrong
 
 The modes bench (`signoff sim signoff/bazvi.toml modes --corner C --samples 0 -j 1`, one run
-at each of the five corners at commit 48002bd) runs three pin sequences in one transient at
+at each of the five corners at commit 7d4e168) runs three pin sequences in one transient at
 the nominal codes (GT = 13, z = 0), with every pin edge 50 ns. IOUT levels are untrimmed, so
 they move with the corner's resistors.
 
 | Case | Sequence | What IOUT does, over the five corners |
 |---|---|---|
-| SEL changed during power-down | running on VIN0 = 1.0 V, PD high, SEL 0 to 1 (VIN1 = 2.0 V) 10 us later, PD low 10 us after that | wakes onto VIN1; dips at most 13 uA below zero (VIN0's value is -85 to -119 uA), then is within 1 uA of VIN1's value 8.9 to 14.4 us after the PD edge (ss_cold worst), overshooting it by at most 3.6 uA |
-| PD pulse shorter than the wake-up | PD high for 0.5 us, low for 3 us, high again for 0.5 us, then low | each PD rise powers the converter down again and the wake-up starts over; within 1 uA 8.5 to 13.7 us after the last PD fall (12.0 to 17.3 us after the first), at most 6.1 uA below zero on the way and 3.8 uA above its value |
-| SEL changed again before settling | SEL 0 to 1, then 1 to 2 (VIN2 = 1.5 V, both bits in one edge) 1 us later | follows the last code; it had moved from VIN0's value to between +9.6 and +58 uA toward VIN1's, and is within 1 uA of VIN2's value 0.71 to 1.03 us after the second edge |
+| SEL changed during power-down | running on VIN0 = 1.0 V, PD high, SEL 0 to 1 (VIN1 = 2.0 V) 10 us later, PD low 10 us after that | wakes onto VIN1; dips at most 0.14 uA below VIN0's value (-85 to -119 uA) on the way, then is within 1 uA of VIN1's value 11.0 to 17.8 us after the PD edge (ss_cold worst), overshooting it by at most 10.4 uA |
+| PD pulse shorter than the wake-up | PD high for 0.5 us, low for 3 us, high again for 0.5 us, then low | each PD rise powers the converter down again and the wake-up starts over; within 1 uA 10.2 to 14.9 us after the last PD fall (13.7 to 18.4 us after the first), at most 4.8 uA below zero on the way and 9.6 uA above its value |
+| SEL changed again before settling | SEL 0 to 1, then 1 to 2 (VIN2 = 1.5 V, both bits in one edge) 1 us later | follows the last code; it had moved from VIN0's value to between +9.8 and +59 uA toward VIN1's, and is within 1 uA of VIN2's value 1.2 to 3.7 us after the second edge |
 
 So count the wake-up's 50 us from the last PD fall, and the channel change's 10 us from the
 last SEL edge. SEL may change at any time in power-down.
