@@ -32,7 +32,7 @@ XRS2 sn tail VSS sky130_fd_pr__res_high_po w=1.41 l=5
 * Integrate the input error in parallel with the pair
 * A weak-inversion native pair charges C_I at ci, and a long-channel pair from
 * ci adds its current into the folds beside the main pair's, so the first stage
-* reads gm1 (1 + wz/s) with wz = gm_a gm_b / (gm1 C_I), about 90 kHz at tt.
+* reads gm1 (1 + wz/s) with wz = gm_a gm_b / (gm1 C_I), about 80 kHz at tt.
 * w=4 l=4: gm_a near 3.6 uS at 0.125 uA a side; its INN gate sits on X, so
 * it is kept small and the trim removes its offset
 XMA1 da INP sa VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -57,8 +57,7 @@ XMBS1 fb IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58
 XMBS2 fa IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Clamp ci within about 0.4 V of the balance point
-* Native diodes each way: below a few pA at balance, so the integrator's own
-* DC gain stays far above the main pair's
+* Native diodes each way, which conduct only well away from balance
 XMCL1 ci ci da VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCL2 da da ci VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
