@@ -191,6 +191,10 @@ limit holds.
   level through the floating NMOS too. The row then reads 4.9 to 7.0 us over the five corners
   (signoff sim overdrive at each corner), and IOUT peaks at 236 uA in the overdrive instead of
   303 uA. The clamp costs 0.4 uA.
+- make crossings found the fold's matched source XMBS1 0.089 V above VDSAT at ff_rhigh, 0 C
+  and 3.0 V, against the 0.1 V of amp_headroom. Cause: at w = 2 l = 8 it carried 0.79 uA, 7 %
+  more per um than the w = 4 fold units, by the narrow-width effect, so its VDSAT was higher
+  at the same VSD. Fix: w = 4 l = 16, the fold unit at twice its length: 0.103 V there.
 - The integrator path and the clamp cost 2.3 uA of supply at tt (48.3 against 46.0 uA at full
   DAC code) and 2.7 uA at ss with low resistors (58.8 against 56.1 uA). No cut elsewhere pays for it yet:
   the fold sources set the floating pair's current and so the push-pull idle, and the bias

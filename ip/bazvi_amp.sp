@@ -50,11 +50,12 @@ XMB1 fb ci tb VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 
 XMB2 fa da tb VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Its tail, two NMOS units (1.5 uA, gm1 times 4 sigma of the pairs' offset
 * difference), sits with the generated reference units below.
-* Return the standing current to each fold from half a PMOS unit, 0.75 uA
-* Drawn like the fold sources, so the folds see no net DC and the push-pull
-* idle does not move.
-XMBS1 fb IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBS2 fa IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Return the standing current to each fold, 0.75 uA
+* w=4 l=16: the fold unit at twice its length, so the folds see no net DC,
+* the push-pull idle does not move, and the source keeps the fold units'
+* VDSAT; a half-width unit ran 0.01 V into its margin at ff_rhigh, 0 C.
+XMBS1 fb IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBS2 fa IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Clamp ci within about 0.4 V of the balance point
 * Native diodes each way, which conduct only well away from balance
