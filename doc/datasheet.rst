@@ -877,7 +877,7 @@ Planted faults
 Area
     The output mirror, the gain string and the DAC are drawn; their boxes come from the run
     above (rows mirror_area, gain_area and dac_area). ``make area`` (``scripts/area.py``, run
-    at 7d4e168) estimates each block still on its schematic as its gate area times the
+    at ba221b8) estimates each block still on its schematic as its gate area times the
     overhead that the drawn blocks show together (2.29, down from 3.35 with the folded mirror),
     plus its res_high_po strips at their pitch and its MIM plates. The total leaves out the top
     cell's wiring and spacing.
@@ -907,15 +907,15 @@ Area
          - estimate: 3,401 um2 of gate, 36,512 um2 of strip, 400 um2 of MIM
        * - Amplifier
          - not drawn
-         - 21,800
-         - estimate: 6,172 um2 of gate, 56 um2 of strip, 7,656 um2 of MIM
+         - 22,100
+         - estimate: 6,268 um2 of gate, 56 um2 of strip, 7,656 um2 of MIM
        * - Multiplexer
          - not drawn
          - 310
          - estimate: 136 um2 of gate
        * - Total
          - 
-         - 111,500
+         - 111,700
          - 0.112 mm2, about five times the class-A ancestor's 0.022 mm2
 
 Drawn blocks

@@ -50,6 +50,8 @@ MODEL_ROWS = [
     ("25 kHz THD (dB)", "model_thd_db", "thd_25k", "{corner}"),
     ("10 kHz residue (uA)", "model_track_residue_10k_ua", None, None),
     ("5 kHz residue (uA)", "model_track_residue_5k_ua", None, None),
+    ("Loop zero fz (kHz)", "model_loop_fz_khz", None, None),
+    ("Lowest crossover (kHz)", "model_loop_fu_least_khz", None, None),
 ]
 CORNER_TEMPS = {"tt": 27, "ss_cold": 0, "ff_hot": 70, "ss_rlow": 0, "ff_rhigh": 70}
 

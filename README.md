@@ -240,8 +240,8 @@ draw.
 `make area` prints each drawn block's box and an estimate for each block still on its
 schematic (`scripts/area.py`): its gate area times the overhead that the three drawn blocks
 show together, 2.29, plus its resistor strips at their pitch and its MIM plates. Run at
-7d4e168, it gives about 310 um2 for the multiplexer, 44,700 um2 for the bias and
-21,800 um2 for the amplifier, and 0.112 mm2 for the whole converter before its top-level
+ba221b8, it gives about 310 um2 for the multiplexer, 44,700 um2 for the bias and
+22,100 um2 for the amplifier, and 0.112 mm2 for the whole converter before its top-level
 wiring.
 
 ![Output mirror](doc/mirror_layout.png)
