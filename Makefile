@@ -64,7 +64,7 @@ layout-png: layout
 
 .PHONY: crossings mismatch solver-check yield plots results
 
-# Run the block benches at the crossings and record them in doc/crossings.rst
+# Run the block benches at the crossings and the over-range bench at ss_cold and ff_rhigh; record them in doc/crossings.rst
 crossings: layout
 	$(PYTHON) scripts/crossings.py
 

@@ -65,6 +65,14 @@ BENCHES = {
     "blk_amp_pd": ("bazvi_amp", "the power-down clamps and current, and the wake from a stand-in bias", False),
 }
 
+# Whole-converter benches run at their corners' own points only, each with the corners it runs at
+# The over-range bench takes minutes where a block bench takes seconds, so it runs where a slow
+# doublet of the type-2 loop shows first: slow and cold with high resistors, fast with high resistors.
+LARGE_SIGNAL = {
+    "overrange": ("an input 0.1 V past each end of its range for 20 us and back to 1.5 V, then a 1.0 to 2.0 V step",
+                  ("ss_cold", "ff_rhigh")),
+}
+
 # Block benches left out
 NOT_RUN = {
     "blk_amp_loop": "blk_amp is the shorter amplifier bench; the loop is held by the phase_margin and settling rows",
@@ -184,6 +192,10 @@ CRITERIA = [
                      "half to the bias"),
     Criterion("blk_amp_pd", ("dvx_run_mv_*",), low=-1, high=1, unit="mV",
               reason="the loop must hold X at VIN between the wake and the second power-down, as blk_amp's offset"),
+    Criterion("overrange", ("back_from_2v1_us", "back_from_0v9_us", "step_us"), high=10, unit="us",
+              reason="IOUT must be back within 1 uA of the running value that the same input gives within the 10 us "
+                     "that the settling and channel rows give a full-scale change; a return that never reaches that "
+                     "level reads its whole window, which fails"),
     Criterion("blk_gain", ("ron_per_r_u",), high=0.05,
               reason="a closed switch must stay below R_U/20, so that its change with the supply stays out of the "
                      "gain budget"),
@@ -295,7 +307,7 @@ def run_one(bench, corner, temp, vdd, held, work):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
     if not held:
         command += ["--at", f"temp={temp:g}", "--at", f"vdd={vdd:g}"]
-    if BENCHES[bench][2]:
+    if bench in BENCHES and BENCHES[bench][2]:
         command.append("--schematic")
     start = time.monotonic()
     try:
@@ -410,7 +422,7 @@ def check_benches(config):
     blocks = {name for name in names if name.startswith("blk_")}
     if unlisted := sorted(blocks - set(BENCHES) - set(NOT_RUN)):
         raise RecordError(f"the block benches {', '.join(unlisted)} are neither run nor listed in NOT_RUN")
-    if gone := sorted((set(BENCHES) | set(NOT_RUN)) - names):
+    if gone := sorted((set(BENCHES) | set(NOT_RUN) | set(LARGE_SIGNAL)) - names):
         raise RecordError(f"{config} has no bench {', '.join(gone)}")
 
 
@@ -454,8 +466,40 @@ def bias_hot_low_r(runs):
         + ("still lists" if listed else "no longer lists") + " ``crossing_bias_hot_low_r``.", ""]
 
 
+def large_signal(runs):
+    """The whole converter's large-signal returns at the corners that LARGE_SIGNAL names, one table a bench."""
+    lines = ["Large-signal recovery", "---------------------", ""]
+    for bench, (what, corners) in LARGE_SIGNAL.items():
+        mine = [run for run in runs if run.bench == bench]
+        lines += [f"``{bench}`` runs {escape(what)} on the whole converter, at the own point of "
+                  f"{', '.join(corners)}, as ``signoff sim signoff/bazvi.toml {bench} --corner C``. Each return is "
+                  "timed to within 1 uA of the running value that the same input gives, so a converter that "
+                  "settles at a wrong level fails. "
+                  + ("" if mine else "This record holds no run of it. ")
+                  + " ".join(f"At {point_name(run)} it {outcome(run).replace('works', 'met every criterion')}."
+                             for run in mine), ""]
+        if not mine:
+            continue
+        names = list(dict.fromkeys(name for run in mine for name in run.figures))
+        rows = []
+        for name in names:
+            words = [escape(criterion.words()) for criterion in CRITERIA
+                     if criterion.bench == bench and any(fnmatch.fnmatchcase(name, one) for one in criterion.figures)]
+            cells = [literal(name), "; ".join(dict.fromkeys(words)) or "recorded"]
+            for run in mine:
+                marks = [passed for _, judged_name, _, passed, _ in run.judged if judged_name == name]
+                cells.append(escape(value_words(run.figures.get(name))) + (" FAIL" if False in marks else ""))
+            rows.append(cells)
+        if any(run.fault for run in mine):
+            rows.append(["run fault", "", *[escape(run.fault) for run in mine]])
+        lines += list_table(f"{bench} at its corners", ["Figure", "Criterion", *[point_name(run) for run in mine]], rows)
+    return lines
+
+
 def write_record(runs, corners, command, seconds, jobs, start):
     end = provenance(OUTPUT)
+    large = [run for run in runs if run.bench in LARGE_SIGNAL]
+    runs = [run for run in runs if run.bench not in LARGE_SIGNAL]
     crossed = [run for run in runs if not run.held]
     failures = [run for run in crossed if run.failed]
     stale = [run for run in runs if run.held and run.failed]
@@ -469,7 +513,7 @@ def write_record(runs, corners, command, seconds, jobs, start):
              "(marked held), where the locked rows hold the converter, so that you can tell a crossing's failure "
              "from a criterion that no longer fits the circuit.", "",
              provenance_words(command, "scripts/crossings.py", start, end)
-             + f" Its {len(runs)} runs took {seconds / 60:.1f} min with {jobs} at a time. Run it again after any "
+             + f" Its {len(runs) + len(large)} runs took {seconds / 60:.1f} min with {jobs} at a time. Run it again after any "
              "change under ip/ or benches/, since the figures are of the circuits as they were then.", ""]
 
     # Write the summary
@@ -488,6 +532,9 @@ def write_record(runs, corners, command, seconds, jobs, start):
 
     # State the bias at slow devices, low resistors and 70 C
     lines += bias_hot_low_r(runs)
+
+    # Record the large-signal recovery
+    lines += large_signal(large)
 
     # List the failures
     if failures or stale:
@@ -591,7 +638,10 @@ def main(arguments):
     # Run every bench at each corner's own point and at every crossing
     held = [(bench, name, entry["temp"], entry["vdd"], True) for name, entry in corners.items()
             if name in {one[0] for one in CROSSINGS} for bench in BENCHES]
-    cases = held + [(bench, corner, temp, vdd, False) for corner, temp, vdd, _ in CROSSINGS for bench in BENCHES]
+    # Start the long whole-converter runs first, so that the block benches fill the other worker
+    cases = [(bench, name, corners[name]["temp"], corners[name]["vdd"], True)
+             for bench, (_, names) in LARGE_SIGNAL.items() for name in names]
+    cases += held + [(bench, corner, temp, vdd, False) for corner, temp, vdd, _ in CROSSINGS for bench in BENCHES]
     print(f"crossings: {len(cases)} runs, {options.jobs} at a time, in {work}", flush=True)
     before = provenance(OUTPUT)
     start = time.monotonic()

@@ -124,6 +124,33 @@ def test_held_or_unknown_crossing_is_refused(monkeypatch):
             crossings.check_crossings(corners)
 
 
+# Large-signal recovery
+
+def large_run(corner, **figures):
+    run = crossings.Run("overrange", corner, 0, 3.6, figures={name: (value, value) for name, value in figures.items()},
+                        held=True)
+    run.judged = crossings.judge("overrange", run.figures)
+    return run
+
+
+def test_large_signal_return_that_never_settles_fails():
+    good = large_run("ss_cold", back_from_2v1_us=4.9, back_from_0v9_us=4.1, step_us=4.9)
+    # A return held at a wrong level reads its whole 30 us window
+    dead = large_run("ff_rhigh", back_from_2v1_us=30.0, back_from_0v9_us=4.1, step_us=4.9)
+    assert not good.failed and dead.failed
+    text = "\n".join(crossings.large_signal([good, dead]))
+    assert "30 FAIL" in text and "ff_rhigh" in text
+    assert "met every criterion" in text and "fails 1" in text
+
+
+def test_large_signal_missing_figure_fails():
+    assert large_run("ss_cold", back_from_2v1_us=4.9, step_us=4.9).failed
+
+
+def test_large_signal_without_runs_says_so():
+    assert "holds no run" in "\n".join(crossings.large_signal([]))
+
+
 # Places in values.csv
 
 def test_place_known_answer():
