@@ -223,7 +223,7 @@ Channel change to the first valid sample
 
 Cases a SoC can get wrong
     The modes bench (``signoff sim signoff/bazvi.toml modes --corner C --samples 0 -j 1``, one
-    run at each of the five corners at commit 7d4e168) runs three pin sequences in one
+    run at each of the five corners at commit a6219db) runs three pin sequences in one
     transient at the nominal codes (GT = 13, z = 0), with every pin edge 50 ns. IOUT levels
     are untrimmed, so they move with the corner's resistors.
 
@@ -236,18 +236,18 @@ Cases a SoC can get wrong
        * - SEL changed during power-down
          - running on VIN0 = 1.0 V, PD high, SEL 0 to 1 (VIN1 = 2.0 V) 10 us later, PD low
            10 us after that
-         - wakes onto VIN1; dips at most 0.14 uA below VIN0's value (-85 to
-           -119 uA) on the way, then is within 1 uA of VIN1's value 11.0 to 17.8 us after the PD edge
+         - wakes onto VIN1; dips at most 0.13 uA below VIN0's value (-85 to
+           -119 uA) on the way, then is within 1 uA of VIN1's value 11.1 to 18.0 us after the PD edge
            (ss_cold worst), overshooting it by at most 10.4 uA
        * - PD pulse shorter than the wake-up
          - PD high for 0.5 us, low for 3 us, high again for 0.5 us, then low
          - each PD rise powers the converter down again and the wake-up starts over; within
-           1 uA 10.2 to 14.9 us after the last PD fall (13.7 to 18.4 us after the first), at
-           most 4.8 uA below zero on the way and 9.6 uA above its value
+           1 uA 10.3 to 15.2 us after the last PD fall (13.8 to 18.7 us after the first), at
+           most 4.7 uA below zero on the way and 9.7 uA above its value
        * - SEL changed again before settling
          - SEL 0 to 1, then 1 to 2 (VIN2 = 1.5 V, both bits in one edge) 1 us later
-         - follows the last code; it had moved from VIN0's value to between +9.8 and +59 uA
-           toward VIN1's, and is within 1 uA of VIN2's value 1.2 to 3.7 us after the
+         - follows the last code; it had moved from VIN0's value to between +8.9 and +57 uA
+           toward VIN1's, and is within 1 uA of VIN2's value 1.3 to 3.7 us after the
            second edge
 
     So count the wake-up's 50 us from the last PD fall, and the channel change's 10 us from
@@ -279,8 +279,9 @@ z = 0, and returns both codes or refuses the part with its reason:
 A typical part needs two or three pairs of readings. ``make solver-check`` compares the
 solver's codes with the best neighbouring codes on the transistors at tt, ss_cold and ff_hot
 (doc/solver.rst), and ``make yield`` trims 1000 drawn parts through the model (doc/yield.rst).
-Both records were made at commit 3775ac9, before the multiplexer and the 1/R bias, and have not
-been rerun on this design.
+At commit 17d3116, whose circuits are those of the run above, the solver's codes were the best
+ones at all three corners (GT 12, 4 and 24, z = 0), with full-scale errors of 1.117, 0.960 and
+0.444 % at 27 C.
 
 Behavioural model
 -----------------
@@ -781,7 +782,7 @@ Large signals
     VDD for 100 us on the selected channel, then SEL to VIN1 = 1.0 V. IOUT is within 1 uA of
     VIN1's value 4.9 to 7.0 us after the edge, ff_rhigh worst, in the run above, and peaks at
     about 236 uA during the overdrive, where the gate clamp holds GP. The overrange bench (``signoff sim signoff/bazvi.toml
-    overrange --corner C --samples 0``, one run at each corner at commit 7d4e168, no row judges
+    overrange --corner C --samples 0``, one run at each corner at commit a6219db, no row judges
     it) takes VIN0 0.1 V past each end for 20 us and back to 1.5 V, then steps it from 1.0 to
     2.0 V, each return level-checked against the running value:
 
@@ -795,32 +796,34 @@ Large signals
          - Overshoot after the step
        * - tt
          - 4.89 us
-         - 4.07 us
-         - 4.86 us
-         - 8.0 uA
+         - 4.09 us
+         - 4.89 us
+         - 7.9 uA
        * - ss_cold
-         - 4.99 us
-         - 4.19 us
-         - 5.42 us
+         - 4.97 us
+         - 4.23 us
+         - 5.44 us
          - 6.9 uA
        * - ff_hot
-         - 4.58 us
+         - 4.57 us
          - 3.73 us
-         - 4.29 us
+         - 4.31 us
          - 9.1 uA
        * - ss_rlow
          - 4.04 us
-         - 3.19 us
-         - 3.80 us
-         - 9.1 uA
+         - 3.20 us
+         - 3.81 us
+         - 9.0 uA
        * - ff_rhigh
-         - 5.52 us
-         - 4.97 us
-         - 5.56 us
+         - 5.50 us
+         - 4.99 us
+         - 5.60 us
          - 6.5 uA
 
     IOUT reaches its new level within 1 to 2 us, overshoots it by 3 to 9 uA, and the type-2
-    loop's slow pole near fz sets the rest. An input 0.1 V past the range is still converted
+    loop's slow doublet near fz sets the rest: the type-1 loop returned in 0.9 to 2.2 us and
+    stepped in 2.4 to 2.7 us. ``make crossings`` runs the same bench at ss_cold and ff_rhigh
+    and judges each return against 10 us (doc/crossings.rst, Large-signal recovery). An input 0.1 V past the range is still converted
     linearly (about +-107 uA at ss_cold).
 
 Mismatch
@@ -840,10 +843,11 @@ Mismatch
 Crossings of the ranges
     ``make crossings`` runs each block's shortest bench at the crossings of supply and
     temperature with every corner's process and resistors, the power-down, multiplexer and
-    amplifier headroom benches among them (doc/crossings.rst). All 210 runs at c58afdf met
-    every criterion. IB_AMP stays within 1.22 to 1.89 uA, the amplifier's signal-path devices keep
-    at least 0.104 V above VDSAT (ff_rhigh, 0 C, 3.0 V) and the mirror's at least 0.111 V, and
-    after PD falls the bias is back within 10.6 us and the amplifier's loop within 7.7 us. The
+    amplifier headroom benches among them (doc/crossings.rst). All 210 block runs at a6219db
+    met every criterion. IB_AMP stays within 1.22 to 1.89 uA, the amplifier's signal-path
+    devices keep at least 0.103 V above VDSAT (ff_rhigh, 0 C, 3.0 V) and the mirror's at least
+    0.111 V, and after PD falls the bias is back within 10.6 us and the amplifier's loop within
+    12.4 us. The same record's two over-range runs met their 10 us criterion. The
     rows phase_margin_hot_low_r and settling_hot_low_r hold the converter at ss with low
     resistors, 70 C and 3.0 V.
 

@@ -139,15 +139,15 @@ An unselected input couples into IOUT through its off switch: at most 9.2e-8 uA 
 ### Cases a SoC can get wrong
 
 The modes bench (`signoff sim signoff/bazvi.toml modes --corner C --samples 0 -j 1`, one run
-at each of the five corners at commit 7d4e168) runs three pin sequences in one transient at
+at each of the five corners at commit a6219db) runs three pin sequences in one transient at
 the nominal codes (GT = 13, z = 0), with every pin edge 50 ns. IOUT levels are untrimmed, so
 they move with the corner's resistors.
 
 | Case | Sequence | What IOUT does, over the five corners |
 |---|---|---|
-| SEL changed during power-down | running on VIN0 = 1.0 V, PD high, SEL 0 to 1 (VIN1 = 2.0 V) 10 us later, PD low 10 us after that | wakes onto VIN1; dips at most 0.14 uA below VIN0's value (-85 to -119 uA) on the way, then is within 1 uA of VIN1's value 11.0 to 17.8 us after the PD edge (ss_cold worst), overshooting it by at most 10.4 uA |
-| PD pulse shorter than the wake-up | PD high for 0.5 us, low for 3 us, high again for 0.5 us, then low | each PD rise powers the converter down again and the wake-up starts over; within 1 uA 10.2 to 14.9 us after the last PD fall (13.7 to 18.4 us after the first), at most 4.8 uA below zero on the way and 9.6 uA above its value |
-| SEL changed again before settling | SEL 0 to 1, then 1 to 2 (VIN2 = 1.5 V, both bits in one edge) 1 us later | follows the last code; it had moved from VIN0's value to between +9.8 and +59 uA toward VIN1's, and is within 1 uA of VIN2's value 1.2 to 3.7 us after the second edge |
+| SEL changed during power-down | running on VIN0 = 1.0 V, PD high, SEL 0 to 1 (VIN1 = 2.0 V) 10 us later, PD low 10 us after that | wakes onto VIN1; dips at most 0.13 uA below VIN0's value (-85 to -119 uA) on the way, then is within 1 uA of VIN1's value 11.1 to 18.0 us after the PD edge (ss_cold worst), overshooting it by at most 10.4 uA |
+| PD pulse shorter than the wake-up | PD high for 0.5 us, low for 3 us, high again for 0.5 us, then low | each PD rise powers the converter down again and the wake-up starts over; within 1 uA 10.3 to 15.2 us after the last PD fall (13.8 to 18.7 us after the first), at most 4.7 uA below zero on the way and 9.7 uA above its value |
+| SEL changed again before settling | SEL 0 to 1, then 1 to 2 (VIN2 = 1.5 V, both bits in one edge) 1 us later | follows the last code; it had moved from VIN0's value to between +8.9 and +57 uA toward VIN1's, and is within 1 uA of VIN2's value 1.3 to 3.7 us after the second edge |
 
 So count the wake-up's 50 us from the last PD fall, and the channel change's 10 us from the
 last SEL edge. SEL may change at any time in power-down.
@@ -355,8 +355,8 @@ doc/failures.rst records the attempts and why a higher zero costs the 55 degrees
 
 The three drawn blocks' own configurations pass whole (see Drawn blocks). The mirror headroom bench
 (blk_mirror_margin, GT = 0 so 1.5 times full-scale current at the low sheet, IOUT held at 1.15
-and 2.15 V) keeps every signal device at least MIRROR_MARGIN V above VDSAT at the five corners and
-their crossings (doc/crossings.rst).
+and 2.15 V) keeps every signal device at least 0.111 V above VDSAT at the five corners and
+their crossings (p_cascode_margin at ss_rlow, 70 C, 3.0 V, in doc/crossings.rst at a6219db).
 
 Only `SIGNOFF PASS` is signed off, and all four runs end `SIGNOFF PASS`: every binding row is
 met, each drawn block's planted layout fault is caught by LVS, and the converter's four
@@ -370,11 +370,15 @@ blocks that are not built yet.
 
 `make crossings` runs each block's shortest bench, the power-down, multiplexer and amplifier
 headroom benches among them, at the crossings of supply and temperature with every corner's
-process and resistors: all 210 runs of `make crossings` at c58afdf met every criterion
+process and resistors: all 210 block runs of `make crossings` at a6219db met every criterion
 (doc/crossings.rst). IB_AMP stays within 1.22 to 1.89 uA everywhere, 1.84 uA at ss with
-low resistors and 70 C, where the constant-gm copy read 2.33 uA. The amplifier's signal-path devices keep at least 0.104 V above
-VDSAT (ff_rhigh, 0 C, 3.0 V), the bias wakes within 10.6 us and the amplifier within 7.7 us of
-PD falling.
+low resistors and 70 C, where the constant-gm copy read 2.33 uA. The amplifier's signal-path
+devices keep at least 0.103 V above VDSAT (ff_rhigh, 0 C, 3.0 V), the bias wakes within 10.6 us
+and the amplifier within 12.4 us of PD falling. The same record runs the whole converter's
+over-range bench at ss_cold and ff_rhigh: from 2.1 V and from 0.9 V back to 1.5 V, IOUT is
+within 1 uA of its running value in 4.2 to 5.5 us, and after a 1.0 to 2.0 V step in
+5.4 to 5.6 us. The type-2 loop's slow doublet near fz is what shows here: the type-1 loop
+returned in 0.9 to 2.2 us and stepped in 2.4 to 2.7 us.
 
 ## Using it
 
