@@ -327,7 +327,8 @@ in part and D4 only in part; the table says so in each. "Bench row" means a row 
        above twice the full-scale level, because the gates themselves, pulled to VSS by an
        input at VDD, took 13 us to slew back.
      - Project row overdrive_recovery, every corner (7.0 us worst, ff_rhigh, against 10 us),
-       channel_switch and wake_up in the whole run named in the README's results; the over-range record in doc/datasheet.rst.
+       channel_switch and wake_up in the whole run named in the README's results; the over-range
+       runs of doc/crossings.rst at ss_cold and ff_rhigh (a6219db) and of doc/datasheet.rst.
    * - C3
      - The zero and the aux pair's gate cost about 6.5 degrees at full scale against 2.8 left.
      - Serious
@@ -338,7 +339,8 @@ in part and D4 only in part; the table says so in each. "Bench row" means a row 
      - A standing current drawn from the folds would raise the push-pull idle, and the path's
        current breaks quiescent_corners.
      - Major
-     - Each fold gets the gm_b pair's standing current back from a matched half PMOS unit. The
+     - Each fold gets the gm_b pair's standing current back from a matched PMOS source, the fold
+       unit at twice its length, which keeps its VDSAT margin at ff_rhigh and 0 C. The
        path costs 1.9 uA at tt and the gate clamp 0.4 uA more; no cut elsewhere pays for it
        (doc/failures.rst), and both quiescent rows stay met.
      - Rows quiescent (48.3 uA at tt) and quiescent_corners (58.8 uA worst, ss_rlow) in the whole run named in the README's results.

@@ -466,6 +466,24 @@ def bias_hot_low_r(runs):
         + ("still lists" if listed else "no longer lists") + " ``crossing_bias_hot_low_r``.", ""]
 
 
+def figure_rows(bench, runs):
+    """One table row for each figure that the runs of a bench printed: its criterion, then its value in each run."""
+    rows = []
+    for name in dict.fromkeys(name for run in runs for name in run.figures):
+        words = [escape(criterion.words()) for criterion in CRITERIA
+                 if criterion.bench == bench and any(fnmatch.fnmatchcase(name, one) for one in criterion.figures)]
+        cells = [literal(name), "; ".join(dict.fromkeys(words)) or "recorded"]
+        for run in runs:
+            value = run.figures.get(name, "absent")
+            marks = [passed for _, judged_name, _, passed, _ in run.judged if judged_name == name]
+            text = value if isinstance(value, str) else value_words(value)
+            cells.append(escape(text) + (" FAIL" if False in marks else ""))
+        rows.append(cells)
+    if any(run.fault for run in runs):
+        rows.append(["run fault", "", *[escape(run.fault) for run in runs]])
+    return rows
+
+
 def large_signal(runs):
     """The whole converter's large-signal returns at the corners that LARGE_SIGNAL names, one table a bench."""
     lines = ["Large-signal recovery", "---------------------", ""]
@@ -480,19 +498,8 @@ def large_signal(runs):
                              for run in mine), ""]
         if not mine:
             continue
-        names = list(dict.fromkeys(name for run in mine for name in run.figures))
-        rows = []
-        for name in names:
-            words = [escape(criterion.words()) for criterion in CRITERIA
-                     if criterion.bench == bench and any(fnmatch.fnmatchcase(name, one) for one in criterion.figures)]
-            cells = [literal(name), "; ".join(dict.fromkeys(words)) or "recorded"]
-            for run in mine:
-                marks = [passed for _, judged_name, _, passed, _ in run.judged if judged_name == name]
-                cells.append(escape(value_words(run.figures.get(name))) + (" FAIL" if False in marks else ""))
-            rows.append(cells)
-        if any(run.fault for run in mine):
-            rows.append(["run fault", "", *[escape(run.fault) for run in mine]])
-        lines += list_table(f"{bench} at its corners", ["Figure", "Criterion", *[point_name(run) for run in mine]], rows)
+        header = ["Figure", "Criterion", *[point_name(run) for run in mine]]
+        lines += list_table(f"{bench} at its corners", header, figure_rows(bench, mine))
     return lines
 
 
@@ -594,22 +601,8 @@ def write_record(runs, corners, command, seconds, jobs, start):
         for corner in dict.fromkeys(one[0] for one in CROSSINGS):
             mine = [run for run in runs if run.bench == bench and run.corner == corner]
             mine.sort(key=lambda run: not run.held)
-            names = list(dict.fromkeys(name for run in mine for name in run.figures))
             header = ["Figure", "Criterion", *[f"{run.temp:g} C {run.vdd:.1f} V" + " (held)" * run.held for run in mine]]
-            rows = []
-            for name in names:
-                words = [escape(criterion.words()) for criterion in CRITERIA
-                         if criterion.bench == bench and any(fnmatch.fnmatchcase(name, one) for one in criterion.figures)]
-                cells = [literal(name), "; ".join(dict.fromkeys(words)) or "recorded"]
-                for run in mine:
-                    value = run.figures.get(name, "absent")
-                    marks = [passed for _, judged_name, _, passed, _ in run.judged if judged_name == name]
-                    text = value if isinstance(value, str) else value_words(value)
-                    cells.append(escape(text) + (" FAIL" if False in marks else ""))
-                rows.append(cells)
-            if any(run.fault for run in mine):
-                rows.append(["run fault", "", *[escape(run.fault) for run in mine]])
-            lines += list_table(f"{bench} at {corner}", header, rows)
+            lines += list_table(f"{bench} at {corner}", header, figure_rows(bench, mine))
     (ROOT / OUTPUT).write_text("\n".join(lines).rstrip() + "\n")
     return end["digest"] != start["digest"]
 
