@@ -45,8 +45,8 @@ IOUT:
 IOUT is positive out of the pin. The amplifier's dominant pole sits at the push-pull gates, with
 15 pF of MIM between them, so almost no capacitance is left at X. A small integrating path
 beside the input pair makes the loop type 2 below its crossover: the first stage reads
-gm1 (1 + wz/s), with its zero fz near 81 kHz at tt and at least six times below the idle
-crossover at every corner, which raises the loop gain at 25 kHz about four times. The class-AB
+gm1 (1 + wz/s), with its zero fz at 82 kHz at tt (59 to 108 kHz over the corners, since it
+follows the bias) and at least 4.8 times below the idle crossover at every corner, which raises the loop gain at 25 kHz about four times. The class-AB
 loop holds each half at 0.75 uA at zero output (tt) and lets the conducting half take the
 signal. The amplifier's bias and that idle come from a current that
 goes as 1/R, so the supply current stays within 60 uA at every corner.
@@ -171,7 +171,7 @@ corners, except the cases at the end, which name their own runs.
    * - Run
      - 0
      - 0, 1 or 2
-     - 40.1 to 58.8 uA at full DAC code (48.3 uA at tt), 35.3 to 52.3 uA at z = 0
+     - 40.2 to 58.8 uA at full DAC code (48.4 uA at tt), 35.3 to 52.3 uA at z = 0
      - the selected input's conversion
    * - Zero check
      - 0
@@ -198,9 +198,9 @@ Wake-up to the first valid sample
     1. Set SEL to the channel you will read, before or during power-down.
     2. Take PD low.
     3. Discard every ADC sample taken within 50 us of the PD edge (wake_up, at most 50 us at
-       every corner). IOUT is within 1 uA of its settled value 9.9 to 16.4 us after the edge
-       in the run: 16.4 us at ss_cold after a power-down held since power-up, and at most
-       15.3 us over 10 mismatch samples at ss_cold after a 0.5 us pulse (wake_up_mismatch).
+       every corner). IOUT is within 1 uA of its settled value 9.5 to 16.5 us after the edge
+       in the run: 16.5 us at ss_cold after a power-down held since power-up, and at most
+       15.4 us over 10 mismatch samples at ss_cold after a 0.5 us pulse (wake_up_mismatch).
        Each figure also requires IOUT to settle within 2 uA of its running value.
     4. Take the first sample after that. At 50 kHz it is the third.
 
@@ -217,7 +217,7 @@ Channel change to the first valid sample
        edge in the run, so at 50 kHz the next sample, 20 us later, is valid. The type-2 loop's
        slow pole near fz sets most of that time.
 
-    An unselected input couples into IOUT through its off switch: at most 9.2e-8 uA from two
+    An unselected input couples into IOUT through its off switch: at most 7.4e-8 uA from two
     25 kHz full-range sines (channel_crosstalk), at the simulator's floor. Each code's IOUT
     sits within 0.28 uA of its own input's ideal value at tt (channel_select).
 
@@ -330,7 +330,7 @@ output mirror, the gain string and the DAC from their extracted layouts (capacit
 
 .. results: begin, written by scripts/results.py
 
-Run: signoff run signoff/bazvi.toml -j 8 at commit bd25c59 on 2026-12-25, 10 min 15 s. Verdicts: bazvi.toml SIGNOFF PASS, bazvi_mirror.toml SIGNOFF PASS, bazvi_gain.toml SIGNOFF PASS, bazvi_dac.toml SIGNOFF PASS.
+Run: signoff run signoff/bazvi.toml -j 8 at commit 7a8fd6d on 2026-12-25 in .ci/run on a clean clone, 17 min 2 s of the 18 min 3 s that .ci/run took. Verdicts: bazvi.toml SIGNOFF PASS, bazvi_mirror.toml SIGNOFF PASS, bazvi_gain.toml SIGNOFF PASS, bazvi_dac.toml SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -343,211 +343,217 @@ Run: signoff run signoff/bazvi.toml -j 8 at commit bd25c59 on 2026-12-25, 10 min
      - Status
    * - full_scale
      - max 2 %
-     - 1.13 %
-     - tt temp=27 vdd=3.6
+     - 1.128 %
+     - tt at 27 C and 3.6 V
      - schematics, extracted mirror, gain string and DAC
      - met
    * - zero_scale
      - max 2 uA
-     - 0.0014623 uA
-     - ff_hot temp=70
+     - 0.00041999 uA
+     - ff_rhigh at 70 C
      - schematics, extracted mirror, gain string and DAC
      - met
    * - inl
      - max 1 uA
-     - 0.0068427 uA
-     - ss_cold
+     - 0.014218 uA
+     - ff_rhigh
      - schematics, extracted mirror, gain string and DAC
      - met
    * - settling
      - max 10 us
-     - 3.1524 us
+     - 8.9038 us
      - ff_rhigh
      - schematics, extracted mirror, gain string and DAC
      - met
    * - phase_margin
      - min 55 deg
-     - 60.027 deg
+     - 57.938 deg
      - ss_cold
      - schematics, extracted mirror, gain string and DAC
      - met
    * - noise
      - max 50 nA
-     - 5.1017 nA
-     - ss_cold temp=70
+     - 7.2764 nA
+     - ss_cold at 70 C
      - schematics, extracted mirror, gain string and DAC
      - met
    * - quiescent
      - max 60 uA
-     - 46.05 uA
+     - 48.365 uA
      - tt
      - schematics, extracted mirror, gain string and DAC
      - met
    * - full_scale_mismatch
      - max 2 %
-     - 1.292 %
-     - tt temp=27 sample 7
+     - 1.3741 %
+     - tt at 27 C, sample 8
      - schematics, extracted mirror, gain string and DAC
      - met
    * - zero_scale_mismatch
      - max 2 uA
-     - 0.43215 uA
-     - tt temp=70 sample 6
+     - 0.32457 uA
+     - tt at 70 C, sample 6
      - schematics, extracted mirror, gain string and DAC
      - met
    * - function_typical
      - max 4 uA
-     - 1.6902 uA
+     - 2.0078 uA
      - tt
      - schematics, extracted mirror, gain string and DAC
      - met
    * - function
      - max 8 uA
-     - 2.4362 uA
+     - 2.8729 uA
      - ss_cold
      - schematics, extracted mirror, gain string and DAC
      - met
    * - startup
      - max 50 us
-     - 15.698 us
+     - 19.651 us
      - ss_cold
      - schematics, extracted mirror, gain string and DAC
      - met
    * - wake_up
      - max 50 us
-     - 15.386 us
+     - 16.547 us
      - ss_cold
      - schematics, extracted mirror, gain string and DAC
      - met
    * - model_agreement
      - max 0.5 %
-     - 0.0028938 %
+     - 0.0029127 %
      - ss_rlow
      - model against schematics, extracted mirror, gain string and DAC
      - met
    * - full_scale_temperature
      - max 3 %
-     - 2.3735 %
-     - tt temp=0
+     - 2.3711 %
+     - tt at 0 C
      - schematics, extracted mirror, gain string and DAC
      - met (stretch)
    * - zero_drift
      - max 0.5 uA
-     - 0.029647 uA
+     - 0.033492 uA
      - tt sample 9
      - schematics, extracted mirror, gain string and DAC
      - met (stretch)
    * - zero_untrimmed
      - no limit
-     - -0.00075224 uA
+     - -0.00018267 uA
      - tt
      - schematics, extracted mirror, gain string and DAC
      - measured (stretch)
    * - zero_untrimmed_mean
      - no limit
-     - 0.029188 uA
+     - -0.0472 uA
      - tt, mean of 20 samples
      - schematics, extracted mirror, gain string and DAC
      - measured (stretch)
    * - zero_untrimmed_sigma
      - no limit
-     - 0.29933 uA
+     - 0.29292 uA
      - tt, sigma of 20 samples
      - schematics, extracted mirror, gain string and DAC
      - measured (stretch)
    * - mirror_area
      - no limit
-     - 47499 um2
+     - 27723 um2
      - the bounding box of bazvi_mirror
      - layout
      - measured (stretch)
    * - zero_scale_dac_corners
      - max 2 uA
-     - 0.24957 uA
-     - ff_hot temp=27 sample 4
+     - 0.3002 uA
+     - ss_cold at 27 C, sample 2
      - schematics, extracted mirror, gain string and DAC
      - met
    * - tracking_25k
      - max 1 uA
-     - 2.5124 uA
+     - 2.0971 uA
      - ff_rhigh
      - schematics, extracted mirror, gain string and DAC
      - missed (stretch)
    * - thd_25k
      - max -48 dB
-     - -37.158 dB
+     - -39.505 dB
      - ff_rhigh
      - schematics, extracted mirror, gain string and DAC
      - missed (stretch)
    * - inl_mismatch
      - max 1 uA
-     - 0.15658 uA
-     - ss_cold sample 7
+     - 0.12964 uA
+     - ss_cold sample 9
      - schematics, extracted mirror, gain string and DAC
      - met
    * - zero_scale_spread
      - max 2 uA
-     - 0.59425 uA
+     - 0.50367 uA
      - ss_cold, 3sigma of 20 samples
      - schematics, extracted mirror, gain string and DAC
      - met
    * - phase_margin_hot_low_r
      - min 55 deg
-     - 65.114 deg
-     - ss_rlow temp=70
+     - 62.229 deg
+     - ss_rlow at 70 C
      - schematics, extracted mirror, gain string and DAC
      - met
    * - settling_hot_low_r
      - max 10 us
-     - 2.3074 us
-     - ss_rlow temp=70
+     - 6.1672 us
+     - ss_rlow at 70 C
      - schematics, extracted mirror, gain string and DAC
      - met
    * - quiescent_corners
      - max 60 uA
-     - 56.123 uA
+     - 58.832 uA
      - ss_rlow
      - schematics, extracted mirror, gain string and DAC
      - met
    * - amp_headroom
      - min 0.1 V
-     - 0.12271 V
+     - 0.12198 V
      - ff_rhigh
      - schematics, extracted mirror, gain string and DAC
      - met
    * - wake_up_mismatch
      - max 50 us
-     - 13.598 us
-     - ss_cold sample 2
+     - 15.38 us
+     - ss_cold sample 10
      - schematics, extracted mirror, gain string and DAC
      - met
    * - powerdown_current
      - max 1 uA
-     - 0.0026919 uA
+     - 0.0029601 uA
      - ff_hot
      - schematics, extracted mirror, gain string and DAC
      - met
    * - powerdown_output
      - max 0.39 uA
-     - 0.00024527 uA
+     - 0.00025289 uA
      - ss_cold
      - schematics, extracted mirror, gain string and DAC
      - met
    * - channel_switch
      - max 10 us
-     - 3.1763 us
+     - 5.6137 us
+     - ff_rhigh
+     - schematics, extracted mirror, gain string and DAC
+     - met
+   * - overdrive_recovery
+     - max 10 us
+     - 7.0377 us
      - ff_rhigh
      - schematics, extracted mirror, gain string and DAC
      - met
    * - channel_crosstalk
      - max 0.39 uA
-     - 7.3271e-08 uA
+     - 7.419e-08 uA
      - ff_hot
      - schematics, extracted mirror, gain string and DAC
      - met
    * - channel_select
      - max 2 uA
-     - 0.27564 uA
+     - 0.27696 uA
      - tt
      - schematics, extracted mirror, gain string and DAC
      - met
@@ -577,7 +583,7 @@ Run: signoff run signoff/bazvi.toml -j 8 at commit bd25c59 on 2026-12-25, 10 min
      - measured (stretch)
    * - full_scale_copy
      - max 2 %
-     - 0.037772 %
+     - 0.023255 %
      - ss_cold
      - extracted mirror alone
      - met
@@ -607,40 +613,40 @@ The model against the transistors, from the model bench of the same run, at each
      - Full scale: model / transistors (%)
      - IOUT at 1.5 V: model / transistors (uA)
    * - tt
-     - -0.2751 / -0.2749
-     - -0.2644 / -0.2636
-     - 0.0007964
+     - -0.277 / -0.2768
+     - -0.2659 / -0.265
+     - 0.0008758
      - 12, 0
-     - 1.118 / 1.119
-     - -0.001052 / -0.0008223
+     - 1.116 / 1.117
+     - -0.0004607 / -0.0002453
    * - ss_cold
-     - -10.57 / -10.57
+     - -10.58 / -10.58
      - -10.56 / -10.56
-     - 0.001921
+     - 0.001515
      - 4, 0
-     - 2.216 / 2.216
-     - -0.0009342 / -0.0008358
+     - 2.212 / 2.212
+     - -0.0004709 / -0.0003844
    * - ff_hot
      - 13.33 / 13.33
      - 13.34 / 13.34
-     - 0.0002617
+     - 0.000529
      - 24, 0
-     - 1.769 / 1.768
-     - -0.001658 / -0.001462
+     - 1.768 / 1.767
+     - -0.0005814 / -0.0004036
    * - ss_rlow
      - 19.15 / 19.15
      - 19.17 / 19.17
-     - 0.002894
+     - 0.002913
      - 25, 0
-     - 2.026 / 2.027
-     - -0.0009891 / -0.0008341
+     - 2.024 / 2.025
+     - -0.0004592 / -0.0003272
    * - ff_rhigh
-     - -14.97 / -14.97
+     - -14.98 / -14.98
      - -14.96 / -14.96
-     - 0.002205
+     - 0.001793
      - 3, 0
-     - 1.297 / 1.296
-     - -0.001427 / -0.001272
+     - 1.302 / 1.307
+     - -0.0005669 / -0.00042
 
 The model's own figures at the same codes, as model / transistors where the row holds the same figure at that corner in the same run: INL against inl, the full scale at 0 and 70 C against full_scale_temperature, the noise (GT = 0, z = +15, at the corner's own temperature) against noise, which runs at ss_cold alone, and the 25 kHz residue and THD against tracking_25k and thd_25k. zero_drift holds mismatch samples at tt, so the model's nominal drift stands alone, and no row runs at 10 or 5 kHz.
 
@@ -657,56 +663,68 @@ The model's own figures at the same codes, as model / transistors where the row 
      - 25 kHz THD (dB)
      - 10 kHz residue (uA)
      - 5 kHz residue (uA)
+     - Loop zero fz (kHz)
+     - Lowest crossover (kHz)
    * - tt
-     - 0.003833 / 0.00452
-     - 2.372 / 2.373
-     - 1.168 / 1.168
-     - 0.0003593
-     - 5.564
-     - 1.667 / 1.563
-     - -40.96 / -40.93
-     - 0.6674
-     - 0.3348
+     - 0.004939 / 0.004791
+     - 2.37 / 2.371
+     - 1.169 / 1.169
+     - 6.283e-05
+     - 7.584
+     - 1.289 / 1.331
+     - -44.74 / -43.59
+     - 0.2711
+     - 0.0841
+     - 100.2
+     - 536.2
    * - ss_cold
-     - 0.006124 / 0.006843
-     - 2.216 / 2.216
-     - 1.388 / 1.389
-     - 0.0002851
-     - 5.005 / 4.903
-     - 1.675 / 1.817
-     - -41.36 / -40.37
-     - 0.6716
-     - 0.3376
+     - 0.008274 / 0.01187
+     - 2.212 / 2.212
+     - 1.39 / 1.395
+     - 4.945e-05
+     - 6.703 / 6.59
+     - 1.366 / 1.599
+     - -44.41 / -42.3
+     - 0.2972
+     - 0.09987
+     - 83.24
+     - 564
    * - ff_hot
-     - 0.001922 / 0.002539
-     - 1.677 / 1.678
-     - 1.769 / 1.768
-     - 0.0005161
-     - 6.354
-     - 1.704 / 1.289
-     - -40.23 / -41.66
-     - 0.6809
-     - 0.3406
+     - 0.002254 / 0.001874
+     - 1.675 / 1.677
+     - 1.768 / 1.767
+     - 9.663e-05
+     - 8.881
+     - 1.247 / 1.022
+     - -44.66 / -45.17
+     - 0.2701
+     - 0.07681
+     - 117.6
+     - 483.7
    * - ss_rlow
-     - 0.002994 / 0.003118
-     - 2.026 / 2.027
-     - 1.428 / 1.429
-     - 0.0004591
-     - 6.013
-     - 1.31 / 0.9978
-     - -42.61 / -44.12
-     - 0.5244
-     - 0.2629
+     - 0.003892 / 0.003169
+     - 2.024 / 2.025
+     - 1.427 / 1.427
+     - 5.796e-05
+     - 8.056
+     - 0.9239 / 0.7837
+     - -47.99 / -48.3
+     - 0.1868
+     - 0.05517
+     - 130.6
+     - 666.3
    * - ff_rhigh
-     - 0.006746 / 0.006278
-     - 2.309 / 2.313
-     - 1.297 / 1.296
-     - 0.0003323
-     - 5.252
-     - 2.411 / 2.512
-     - -38.24 / -37.16
-     - 0.9656
-     - 0.4844
+     - 0.01055 / 0.01422
+     - 2.307 / 2.309
+     - 1.302 / 1.307
+     - 7.295e-05
+     - 7.375
+     - 2.042 / 2.097
+     - -40.34 / -39.51
+     - 0.5108
+     - 0.1403
+     - 73.56
+     - 385.3
 
 .. results: end
 
@@ -763,19 +781,19 @@ Supply current away from typical
     The quiescent row holds tt alone, with the DAC at full code (z = +15); quiescent_corners
     holds the same bench at every corner to the same 60 uA. The amplifier's bias and the
     push-pull idle go as 1/R, so the supply current is highest with low resistors: 58.8 uA at
-    ss_rlow, in the run above, and 40.1 uA at ff_rhigh, the lowest. The integrating path and
+    ss_rlow, in the run above, and 40.2 uA at ff_rhigh, the lowest. The integrating path and
     the gate clamp cost 2.3 uA of it at tt.
 
 25 kHz tracking
-    IOUT follows a full-scale 25 kHz sine with a residue of 0.79 to 2.14 uA after fitting
-    offset, gain and delay, and THD of -48.2 to -39.4 dB, both worst at ff_rhigh and best at
-    ss_rlow. Both are stretch rows, and both are missed except THD at ss_rlow. The type-2 loop
+    IOUT follows a full-scale 25 kHz sine with a residue of 0.78 to 2.10 uA after fitting
+    offset, gain and delay, and THD of -48.3 to -39.5 dB, both worst at ff_rhigh and best at
+    ss_rlow. Both are stretch rows, and both are missed at every corner but ss_rlow. The type-2 loop
     removes the delay, and what is left is the crossover of the class-AB halves: IOUT lags at
     each zero crossing, where each half runs at its idle current, and rings near fz after it.
     The model carries the zero in its loop and predicts the residue within about a fifth at
     every corner (model table). For an 8-bit ADC with an LSB of 0.78 uA the residue is up to
     2.7 LSB at 25 kHz. It falls faster than in proportion to the input frequency: the model
-    gives 0.28 uA at 10 kHz and 0.088 uA at 5 kHz at tt. doc/failures.rst records the attempts.
+    gives 0.27 uA at 10 kHz and 0.084 uA at 5 kHz at tt. doc/failures.rst records the attempts.
 
 Large signals
     The overdrive_recovery row holds the worst case for the integrator and the gates: VIN0 at
@@ -859,14 +877,14 @@ Trim refused
 Untrimmed part
     With GT = 13 and z = 0 the gain is off by the resistor's sheet spread: -15 to +19 % over the
     corners (model table, transistors' column). The mid-scale output reads as the rows
-    zero_untrimmed, zero_untrimmed_mean and zero_untrimmed_sigma give: 0.30 uA sigma over 20
+    zero_untrimmed, zero_untrimmed_mean and zero_untrimmed_sigma give: 0.29 uA sigma over 20
     mismatch samples at tt, in the run above.
 
 Planted faults
     The sign-off run plants four circuit faults, each in a copy, and must see a row fail: the
     start-up injector's gate on VDD (caught by startup), the start-up's injection path left
     ungated in power-down (caught by powerdown_current), the twelve coupling capacitors wired
-    from GP to X as a textbook Miller capacitor (caught by phase_margin, -41.5 degrees at tt),
+    from GP to X as a textbook Miller capacitor (caught by phase_margin, -45.8 degrees at ss_cold and -40.8 at tt),
     and the bias block's PD inverter with its PMOS gate on the core node pa, which powers up and
     runs but stays asleep after every power-down (caught by wake_up, which reads its 74.45 us
     window at tt, where the wake figure without the level check read 0 us). All four were

@@ -203,7 +203,7 @@ in part and D4 only in part; the table says so in each. "Bench row" means a row 
        gain at 25 kHz four times at the same crossover; the residue left is the crossover of
        the class-AB halves, which three recorded attempts could not bring under 1 uA within
        the 55 degrees (doc/failures.rst, Type-2 loop).
-     - Project rows tracking_25k (2.14 uA worst, ff_rhigh) and thd_25k (-39.4 dB worst,
+     - Project rows tracking_25k (2.10 uA worst, ff_rhigh) and thd_25k (-39.5 dB worst,
        ff_rhigh) in the whole run named in the README's results, stretch, missed and listed in signoff/pending.
    * - D2
      - The amplifier's PMOS output-side fold cascode XMPCB was 0.027 V into triode at ff_hot,
@@ -285,15 +285,15 @@ in part and D4 only in part; the table says so in each. "Bench row" means a row 
        1.5 V against 67 to 135 ns at the ends, and more gm1 runs into the X pole's margin limit
        (three times the tail with 40 kohm of degeneration: 1.20 uA at 47.4 degrees).
      - Serious
-     - An integrating path beside the input pair makes the loop type 2 (fz 81 kHz at tt,
-       58 kHz at ff_rhigh, at least 6.1 times below the idle crossover at every corner). The
+     - An integrating path beside the input pair makes the loop type 2 (fz 82 kHz at tt,
+       59 kHz at ff_rhigh, at least 4.8 times below the idle crossover at every corner). The
        loop gain at 25 kHz rose four times and the fitted delay fell to a few ns, but the
-       residue is now the class-AB crossover itself: 2.14 uA and -39.4 dB at ff_rhigh against
+       residue is now the class-AB crossover itself: 2.10 uA and -39.5 dB at ff_rhigh against
        the trial's 2.39 uA and -38.5 dB as built, at 62.4 degrees of full-scale margin there
        and +2.3 uA of supply at tt. The trial read the residue from the closed loop's phase,
        these figures from the trimmed transient, so they compare as methods differ. Three
        attempts with a higher fz are recorded in doc/failures.rst.
-     - Rows phase_margin (58.0 degrees worst, ss_cold), tracking_25k and thd_25k (stretch,
+     - Rows phase_margin (57.9 degrees worst, ss_cold), tracking_25k and thd_25k (stretch,
        pending) in the whole run named in the README's results; the stability bench prints fz, its ratio to the idle crossover and the
        margins at zero and full scale; doc/bode.png.
    * - L2
@@ -303,7 +303,7 @@ in part and D4 only in part; the table says so in each. "Bench row" means a row 
      - The wake, channel and overdrive figures also require the settled IOUT to lie within
        2 uA of the running value for the same input and at least half the ideal magnitude, or
        they read their whole window.
-     - Rows wake_up (16.4 us), channel_switch (5.6 us) and overdrive_recovery (7.0 us) in
+     - Rows wake_up (16.5 us), channel_switch (5.6 us) and overdrive_recovery (7.0 us) in
        the whole run named in the README's results; tests/test_measure.py (dead record, wrong level, both window orders) and
        tests/test_posts.py; fault bias_inverter_gate_on_pa, under which the converter stays
        asleep after a power-down, caught by wake_up.
@@ -334,7 +334,7 @@ in part and D4 only in part; the table says so in each. "Bench row" means a row 
      - Serious
      - The aux pair is w = 4 l = 4 and counts in C_X, the coupling MIM grew to 15 pF, and the
        redrawn mirror put less capacitance on X; no degeneration was needed.
-     - Row phase_margin (58.0 degrees worst, ss_cold; 62.4 degrees at ff_rhigh) in the whole run named in the README's results.
+     - Row phase_margin (57.9 degrees worst, ss_cold; 62.4 degrees at ff_rhigh) in the whole run named in the README's results.
    * - C4
      - A standing current drawn from the folds would raise the push-pull idle, and the path's
        current breaks quiescent_corners.
@@ -343,4 +343,4 @@ in part and D4 only in part; the table says so in each. "Bench row" means a row 
        unit at twice its length, which keeps its VDSAT margin at ff_rhigh and 0 C. The
        path costs 1.9 uA at tt and the gate clamp 0.4 uA more; no cut elsewhere pays for it
        (doc/failures.rst), and both quiescent rows stay met.
-     - Rows quiescent (48.3 uA at tt) and quiescent_corners (58.8 uA worst, ss_rlow) in the whole run named in the README's results.
+     - Rows quiescent (48.4 uA at tt) and quiescent_corners (58.8 uA worst, ss_rlow) in the whole run named in the README's results.

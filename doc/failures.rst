@@ -162,7 +162,7 @@ design's come from the whole run that the README names.
    -49.8 dB, but phase_margin fell to 52.6 degrees (idle and full scale alike, since the zero
    nears the idle crossover). Dropped.
 
-Kept: C_I = 0.31 pF, fz 81 kHz at tt (58 kHz at ff_rhigh), an aux pair of w = 4 l = 4, which
+Kept: C_I = 0.31 pF, fz 82 kHz at tt (59 kHz at ff_rhigh), an aux pair of w = 4 l = 4, which
 gained 0.5 degrees at full scale for its smaller gate on X, and 15 pF of coupling, which gained
 1.1 degrees. The smaller main-pair degeneration that a longer resistor would give bought
 0.6 degrees for 5 % of idle crossover and was not kept. Degeneration of the push-pull and
@@ -195,8 +195,8 @@ limit holds.
   and 3.0 V, against the 0.1 V of amp_headroom. Cause: at w = 2 l = 8 it carried 0.79 uA, 7 %
   more per um than the w = 4 fold units, by the narrow-width effect, so its VDSAT was higher
   at the same VSD. Fix: w = 4 l = 16, the fold unit at twice its length: 0.103 V there.
-- The integrator path and the clamp cost 2.3 uA of supply at tt (48.3 against 46.0 uA at full
-  DAC code) and 2.7 uA at ss with low resistors (58.8 against 56.1 uA). No cut elsewhere pays for it yet:
+- The integrator path and the clamp cost 2.3 uA of supply at tt (48.4 uA at full DAC code in the
+  whole run at 7a8fd6d, against 46.1 uA at bd25c59) and 2.7 uA at ss with low resistors (58.8 against 56.1 uA). No cut elsewhere pays for it yet:
   the fold sources set the floating pair's current and so the push-pull idle, and the bias
   legs each hold a margin that a smaller current would take. quiescent and quiescent_corners
   stay met.

@@ -25,7 +25,7 @@ Then, from the project's root:
 | Command | What it prints | Takes |
 |---|---|---|
 | `make demo` | which blocks it simulates extracted, then the trimmed part's full-scale and zero-scale errors and its 25 kHz figures at tt, each row marked met or missed (tracking_25k and thd_25k are stretch rows, which gate nothing) | about 1.3 min at tt, while other runs shared the 8 cores |
-| `make signoff` | every row of the converter at every corner, the planted faults, and the verdict on its last line | SIGNOFF_TIME |
+| `make signoff` | every row of the converter at every corner, the planted faults, and the verdict on its last line | 17 min with `-j 8` on 8 cores (17 min 2 s at 7a8fd6d, in the run named at the results) |
 
 `.ci/run` does what CI does: it installs the packages, runs `make test`, draws the blocks and
 runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
@@ -55,7 +55,8 @@ copies it by 20 into IOUT:
 IOUT is positive out of the pin. The dominant pole sits at the push-pull gates, so almost no
 capacitance is left at X. A small integrating path beside the amplifier's input pair makes the
 loop type 2 below its crossover: the first stage reads gm1 (1 + wz/s) with its zero fz near
-81 kHz at tt, at least six times below the idle crossover, so the loop gain at 25 kHz is about
+82 kHz at tt (59 to 108 kHz over the corners, since it follows the bias), at least 4.8 times
+below the idle crossover at every corner, so the loop gain at 25 kHz is about
 four times what the input pair alone gives and IOUT lags VIN by only a few ns outside
 crossover. The output mirror, the gain string and the DAC are drawn (see Drawn blocks), and
 every converter row simulates their extracted netlists; the multiplexer, the bias and the
@@ -92,7 +93,7 @@ five corners, except the cases at the end, which name their own runs.
 
 | Mode | PD | SEL1, SEL0 | Supply current | IOUT |
 |---|---|---|---|---|
-| Run | 0 | 0, 1 or 2 | 40.1 to 58.8 uA at full DAC code (48.3 at tt), 35.3 to 52.3 uA at z = 0 | the selected input's conversion |
+| Run | 0 | 0, 1 or 2 | 40.2 to 58.8 uA at full DAC code (48.4 at tt), 35.3 to 52.3 uA at z = 0 | the selected input's conversion |
 | Zero check | 0 | 3 | as Run | the converter's zero-scale error, with every sensor still connected |
 | Power-down | 1 | any | at most 3.0 nA | off: at most 0.25 nA into the ADC load |
 | Wake-up | falls to 0 | any | rises to the Run figure | swings before it settles; see below |
@@ -107,8 +108,8 @@ follows SEL. X rests at VREF through the gain string.
 1. Set SEL to the channel you will read. You may set it before or during power-down.
 2. Take PD low.
 3. Discard every ADC sample taken within 50 us of the PD edge (wake_up, at most 50 us at
-   every corner). IOUT is within 1 uA of its settled value 9.9 to 16.4 us after the edge in
-   the run: 16.4 us at ss_cold after a power-down held since power-up, and at most 15.3 us
+   every corner). IOUT is within 1 uA of its settled value 9.5 to 16.5 us after the edge in
+   the run: 16.5 us at ss_cold after a power-down held since power-up, and at most 15.4 us
    over 10 mismatch samples at ss_cold after a 0.5 us pulse (wake_up_mismatch). Each figure
    also requires IOUT to settle within 2 uA of the value that the same input gives while
    running, so a converter that stays asleep reads the whole window.
@@ -130,7 +131,7 @@ wake-up.
    edge in the run, so at 50 kHz the next sample, 20 us later, is valid. The type-2 loop's
    slow pole near fz sets most of that time.
 
-An unselected input couples into IOUT through its off switch: at most 9.2e-8 uA from two
+An unselected input couples into IOUT through its off switch: at most 7.4e-8 uA from two
 25 kHz full-range sines (channel_crosstalk), at the simulator's floor. Each code's IOUT sits within 0.28 uA of its own input's ideal value at tt
 (channel_select).
 
@@ -221,19 +222,19 @@ work shows in these rows, each worst case over the five corners:
 
 | Row | Before | Now | Why |
 |---|---|---|---|
-| tracking_25k | 2.51 uA | 2.14 uA | loop gain at 25 kHz four times higher; the crossover of the halves is left |
-| thd_25k | -37.2 dB | -39.4 dB | as tracking_25k |
-| phase_margin | 60.0 deg | 58.0 deg | the zero costs about 4 degrees at full scale, won back in part by 15 pF of coupling and the mirror's lower X capacitance |
-| settling | 3.15 us | 8.93 us | the slow pole near fz that a type-2 loop adds to a small step |
-| channel_switch | 3.18 us | 5.58 us | as settling |
-| wake_up | 15.4 us | 16.4 us | the integrator starts from its balance point once the loop closes |
-| quiescent, tt | 46.1 uA | 48.3 uA | 1.9 uA for the integrating path, 0.4 uA for the gate clamp |
+| tracking_25k | 2.51 uA | 2.10 uA | loop gain at 25 kHz four times higher; the crossover of the halves is left |
+| thd_25k | -37.2 dB | -39.5 dB | as tracking_25k |
+| phase_margin | 60.0 deg | 57.9 deg | the zero costs about 4 degrees at full scale, won back in part by 15 pF of coupling and the mirror's lower X capacitance |
+| settling | 3.15 us | 8.90 us | the slow pole near fz that a type-2 loop adds to a small step |
+| channel_switch | 3.18 us | 5.61 us | as settling |
+| wake_up | 15.4 us | 16.5 us | the integrator starts from its balance point once the loop closes |
+| quiescent, tt | 46.1 uA | 48.4 uA | 1.9 uA for the integrating path, 0.4 uA for the gate clamp |
 | quiescent_corners | 56.1 uA | 58.8 uA | as quiescent, at ss_rlow |
 | noise | 5.1 nA | 7.3 nA | the aux pair's noise leads below fz |
 | mirror_area | 47,499 um2 | 27,723 um2 | the two-dimensional mirror |
 
 The rows over fixed-seed mismatch samples move by up to 25 % (zero_scale_mismatch 0.432 to
-0.327 uA, zero_scale_spread 0.594 to 0.506 uA), because the new devices and the redrawn mirror
+0.325 uA, zero_scale_spread 0.594 to 0.504 uA), because the new devices and the redrawn mirror
 change the order in which ngspice lists its devices, so the same seeds give each device another
 draw.
 
@@ -265,50 +266,51 @@ simulations of the same run (benches/model.py).
 
 <!-- results: begin, written by scripts/results.py -->
 
-Run: signoff run signoff/bazvi.toml -j 8 at commit bd25c59 on 2026-12-25, 10 min 15 s. Verdicts: bazvi.toml SIGNOFF PASS, bazvi_mirror.toml SIGNOFF PASS, bazvi_gain.toml SIGNOFF PASS, bazvi_dac.toml SIGNOFF PASS.
+Run: signoff run signoff/bazvi.toml -j 8 at commit 7a8fd6d on 2026-12-25 in .ci/run on a clean clone, 17 min 2 s of the 18 min 3 s that .ci/run took. Verdicts: bazvi.toml SIGNOFF PASS, bazvi_mirror.toml SIGNOFF PASS, bazvi_gain.toml SIGNOFF PASS, bazvi_dac.toml SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| full_scale | max 2 % | 1.13 % | tt temp=27 vdd=3.6 | schematics, extracted mirror, gain string and DAC | met |
-| zero_scale | max 2 uA | 0.0014623 uA | ff_hot temp=70 | schematics, extracted mirror, gain string and DAC | met |
-| inl | max 1 uA | 0.0068427 uA | ss_cold | schematics, extracted mirror, gain string and DAC | met |
-| settling | max 10 us | 3.1524 us | ff_rhigh | schematics, extracted mirror, gain string and DAC | met |
-| phase_margin | min 55 deg | 60.027 deg | ss_cold | schematics, extracted mirror, gain string and DAC | met |
-| noise | max 50 nA | 5.1017 nA | ss_cold temp=70 | schematics, extracted mirror, gain string and DAC | met |
-| quiescent | max 60 uA | 46.05 uA | tt | schematics, extracted mirror, gain string and DAC | met |
-| full_scale_mismatch | max 2 % | 1.292 % | tt temp=27 sample 7 | schematics, extracted mirror, gain string and DAC | met |
-| zero_scale_mismatch | max 2 uA | 0.43215 uA | tt temp=70 sample 6 | schematics, extracted mirror, gain string and DAC | met |
-| function_typical | max 4 uA | 1.6902 uA | tt | schematics, extracted mirror, gain string and DAC | met |
-| function | max 8 uA | 2.4362 uA | ss_cold | schematics, extracted mirror, gain string and DAC | met |
-| startup | max 50 us | 15.698 us | ss_cold | schematics, extracted mirror, gain string and DAC | met |
-| wake_up | max 50 us | 15.386 us | ss_cold | schematics, extracted mirror, gain string and DAC | met |
-| model_agreement | max 0.5 % | 0.0028938 % | ss_rlow | model against schematics, extracted mirror, gain string and DAC | met |
-| full_scale_temperature | max 3 % | 2.3735 % | tt temp=0 | schematics, extracted mirror, gain string and DAC | met (stretch) |
-| zero_drift | max 0.5 uA | 0.029647 uA | tt sample 9 | schematics, extracted mirror, gain string and DAC | met (stretch) |
-| zero_untrimmed | no limit | -0.00075224 uA | tt | schematics, extracted mirror, gain string and DAC | measured (stretch) |
-| zero_untrimmed_mean | no limit | 0.029188 uA | tt, mean of 20 samples | schematics, extracted mirror, gain string and DAC | measured (stretch) |
-| zero_untrimmed_sigma | no limit | 0.29933 uA | tt, sigma of 20 samples | schematics, extracted mirror, gain string and DAC | measured (stretch) |
-| mirror_area | no limit | 47499 um2 | the bounding box of bazvi_mirror | layout | measured (stretch) |
-| zero_scale_dac_corners | max 2 uA | 0.24957 uA | ff_hot temp=27 sample 4 | schematics, extracted mirror, gain string and DAC | met |
-| tracking_25k | max 1 uA | 2.5124 uA | ff_rhigh | schematics, extracted mirror, gain string and DAC | missed (stretch) |
-| thd_25k | max -48 dB | -37.158 dB | ff_rhigh | schematics, extracted mirror, gain string and DAC | missed (stretch) |
-| inl_mismatch | max 1 uA | 0.15658 uA | ss_cold sample 7 | schematics, extracted mirror, gain string and DAC | met |
-| zero_scale_spread | max 2 uA | 0.59425 uA | ss_cold, 3sigma of 20 samples | schematics, extracted mirror, gain string and DAC | met |
-| phase_margin_hot_low_r | min 55 deg | 65.114 deg | ss_rlow temp=70 | schematics, extracted mirror, gain string and DAC | met |
-| settling_hot_low_r | max 10 us | 2.3074 us | ss_rlow temp=70 | schematics, extracted mirror, gain string and DAC | met |
-| quiescent_corners | max 60 uA | 56.123 uA | ss_rlow | schematics, extracted mirror, gain string and DAC | met |
-| amp_headroom | min 0.1 V | 0.12271 V | ff_rhigh | schematics, extracted mirror, gain string and DAC | met |
-| wake_up_mismatch | max 50 us | 13.598 us | ss_cold sample 2 | schematics, extracted mirror, gain string and DAC | met |
-| powerdown_current | max 1 uA | 0.0026919 uA | ff_hot | schematics, extracted mirror, gain string and DAC | met |
-| powerdown_output | max 0.39 uA | 0.00024527 uA | ss_cold | schematics, extracted mirror, gain string and DAC | met |
-| channel_switch | max 10 us | 3.1763 us | ff_rhigh | schematics, extracted mirror, gain string and DAC | met |
-| channel_crosstalk | max 0.39 uA | 7.3271e-08 uA | ff_hot | schematics, extracted mirror, gain string and DAC | met |
-| channel_select | max 2 uA | 0.27564 uA | tt | schematics, extracted mirror, gain string and DAC | met |
+| full_scale | max 2 % | 1.128 % | tt at 27 C and 3.6 V | schematics, extracted mirror, gain string and DAC | met |
+| zero_scale | max 2 uA | 0.00041999 uA | ff_rhigh at 70 C | schematics, extracted mirror, gain string and DAC | met |
+| inl | max 1 uA | 0.014218 uA | ff_rhigh | schematics, extracted mirror, gain string and DAC | met |
+| settling | max 10 us | 8.9038 us | ff_rhigh | schematics, extracted mirror, gain string and DAC | met |
+| phase_margin | min 55 deg | 57.938 deg | ss_cold | schematics, extracted mirror, gain string and DAC | met |
+| noise | max 50 nA | 7.2764 nA | ss_cold at 70 C | schematics, extracted mirror, gain string and DAC | met |
+| quiescent | max 60 uA | 48.365 uA | tt | schematics, extracted mirror, gain string and DAC | met |
+| full_scale_mismatch | max 2 % | 1.3741 % | tt at 27 C, sample 8 | schematics, extracted mirror, gain string and DAC | met |
+| zero_scale_mismatch | max 2 uA | 0.32457 uA | tt at 70 C, sample 6 | schematics, extracted mirror, gain string and DAC | met |
+| function_typical | max 4 uA | 2.0078 uA | tt | schematics, extracted mirror, gain string and DAC | met |
+| function | max 8 uA | 2.8729 uA | ss_cold | schematics, extracted mirror, gain string and DAC | met |
+| startup | max 50 us | 19.651 us | ss_cold | schematics, extracted mirror, gain string and DAC | met |
+| wake_up | max 50 us | 16.547 us | ss_cold | schematics, extracted mirror, gain string and DAC | met |
+| model_agreement | max 0.5 % | 0.0029127 % | ss_rlow | model against schematics, extracted mirror, gain string and DAC | met |
+| full_scale_temperature | max 3 % | 2.3711 % | tt at 0 C | schematics, extracted mirror, gain string and DAC | met (stretch) |
+| zero_drift | max 0.5 uA | 0.033492 uA | tt sample 9 | schematics, extracted mirror, gain string and DAC | met (stretch) |
+| zero_untrimmed | no limit | -0.00018267 uA | tt | schematics, extracted mirror, gain string and DAC | measured (stretch) |
+| zero_untrimmed_mean | no limit | -0.0472 uA | tt, mean of 20 samples | schematics, extracted mirror, gain string and DAC | measured (stretch) |
+| zero_untrimmed_sigma | no limit | 0.29292 uA | tt, sigma of 20 samples | schematics, extracted mirror, gain string and DAC | measured (stretch) |
+| mirror_area | no limit | 27723 um2 | the bounding box of bazvi_mirror | layout | measured (stretch) |
+| zero_scale_dac_corners | max 2 uA | 0.3002 uA | ss_cold at 27 C, sample 2 | schematics, extracted mirror, gain string and DAC | met |
+| tracking_25k | max 1 uA | 2.0971 uA | ff_rhigh | schematics, extracted mirror, gain string and DAC | missed (stretch) |
+| thd_25k | max -48 dB | -39.505 dB | ff_rhigh | schematics, extracted mirror, gain string and DAC | missed (stretch) |
+| inl_mismatch | max 1 uA | 0.12964 uA | ss_cold sample 9 | schematics, extracted mirror, gain string and DAC | met |
+| zero_scale_spread | max 2 uA | 0.50367 uA | ss_cold, 3sigma of 20 samples | schematics, extracted mirror, gain string and DAC | met |
+| phase_margin_hot_low_r | min 55 deg | 62.229 deg | ss_rlow at 70 C | schematics, extracted mirror, gain string and DAC | met |
+| settling_hot_low_r | max 10 us | 6.1672 us | ss_rlow at 70 C | schematics, extracted mirror, gain string and DAC | met |
+| quiescent_corners | max 60 uA | 58.832 uA | ss_rlow | schematics, extracted mirror, gain string and DAC | met |
+| amp_headroom | min 0.1 V | 0.12198 V | ff_rhigh | schematics, extracted mirror, gain string and DAC | met |
+| wake_up_mismatch | max 50 us | 15.38 us | ss_cold sample 10 | schematics, extracted mirror, gain string and DAC | met |
+| powerdown_current | max 1 uA | 0.0029601 uA | ff_hot | schematics, extracted mirror, gain string and DAC | met |
+| powerdown_output | max 0.39 uA | 0.00025289 uA | ss_cold | schematics, extracted mirror, gain string and DAC | met |
+| channel_switch | max 10 us | 5.6137 us | ff_rhigh | schematics, extracted mirror, gain string and DAC | met |
+| overdrive_recovery | max 10 us | 7.0377 us | ff_rhigh | schematics, extracted mirror, gain string and DAC | met |
+| channel_crosstalk | max 0.39 uA | 7.419e-08 uA | ff_hot | schematics, extracted mirror, gain string and DAC | met |
+| channel_select | max 2 uA | 0.27696 uA | tt | schematics, extracted mirror, gain string and DAC | met |
 | gain_trim_dnl | max 0.5 step | 0.086756 step | ss_rlow | layout | met |
 | zero_trim_dnl | max 0.5 step | 0.0084799 step | ff_rhigh | layout | met |
 | gain_area | no limit | 5958.6 um2 | the bounding box of bazvi_gain | layout | measured (stretch) |
 | dac_area | no limit | 10976 um2 | the bounding box of bazvi_dac | layout | measured (stretch) |
-| full_scale_copy | max 2 % | 0.037772 % | ss_cold | extracted mirror alone | met |
+| full_scale_copy | max 2 % | 0.023255 % | ss_cold | extracted mirror alone | met |
 | x_capacitance | max 150 fF | 67.968 fF | ss_cold | extracted gain string alone | met |
 | x_capacitance | max 50 fF | 12.45 fF | ss_cold | extracted DAC alone | met |
 
@@ -316,41 +318,42 @@ The model against the transistors, from the model bench of the same run, at each
 
 | Corner | Gain error, upper half: model / transistors (%) | Gain error, lower half: model / transistors (%) | Agreement (%) | Trim codes GT, z | Full scale: model / transistors (%) | IOUT at 1.5 V: model / transistors (uA) |
 |---|---|---|---|---|---|---|
-| tt | -0.2751 / -0.2749 | -0.2644 / -0.2636 | 0.0007964 | 12, 0 | 1.118 / 1.119 | -0.001052 / -0.0008223 |
-| ss_cold | -10.57 / -10.57 | -10.56 / -10.56 | 0.001921 | 4, 0 | 2.216 / 2.216 | -0.0009342 / -0.0008358 |
-| ff_hot | 13.33 / 13.33 | 13.34 / 13.34 | 0.0002617 | 24, 0 | 1.769 / 1.768 | -0.001658 / -0.001462 |
-| ss_rlow | 19.15 / 19.15 | 19.17 / 19.17 | 0.002894 | 25, 0 | 2.026 / 2.027 | -0.0009891 / -0.0008341 |
-| ff_rhigh | -14.97 / -14.97 | -14.96 / -14.96 | 0.002205 | 3, 0 | 1.297 / 1.296 | -0.001427 / -0.001272 |
+| tt | -0.277 / -0.2768 | -0.2659 / -0.265 | 0.0008758 | 12, 0 | 1.116 / 1.117 | -0.0004607 / -0.0002453 |
+| ss_cold | -10.58 / -10.58 | -10.56 / -10.56 | 0.001515 | 4, 0 | 2.212 / 2.212 | -0.0004709 / -0.0003844 |
+| ff_hot | 13.33 / 13.33 | 13.34 / 13.34 | 0.000529 | 24, 0 | 1.768 / 1.767 | -0.0005814 / -0.0004036 |
+| ss_rlow | 19.15 / 19.15 | 19.17 / 19.17 | 0.002913 | 25, 0 | 2.024 / 2.025 | -0.0004592 / -0.0003272 |
+| ff_rhigh | -14.98 / -14.98 | -14.96 / -14.96 | 0.001793 | 3, 0 | 1.302 / 1.307 | -0.0005669 / -0.00042 |
 
 The model's own figures at the same codes, as model / transistors where the row holds the same figure at that corner in the same run: INL against inl, the full scale at 0 and 70 C against full_scale_temperature, the noise (GT = 0, z = +15, at the corner's own temperature) against noise, which runs at ss_cold alone, and the 25 kHz residue and THD against tracking_25k and thd_25k. zero_drift holds mismatch samples at tt, so the model's nominal drift stands alone, and no row runs at 10 or 5 kHz.
 
-| Corner | INL (uA) | Full scale at 0 C (%) | Full scale at 70 C (%) | Zero drift (uA) | Noise (nA) | 25 kHz residue (uA) | 25 kHz THD (dB) | 10 kHz residue (uA) | 5 kHz residue (uA) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.003833 / 0.00452 | 2.372 / 2.373 | 1.168 / 1.168 | 0.0003593 | 5.564 | 1.667 / 1.563 | -40.96 / -40.93 | 0.6674 | 0.3348 |
-| ss_cold | 0.006124 / 0.006843 | 2.216 / 2.216 | 1.388 / 1.389 | 0.0002851 | 5.005 / 4.903 | 1.675 / 1.817 | -41.36 / -40.37 | 0.6716 | 0.3376 |
-| ff_hot | 0.001922 / 0.002539 | 1.677 / 1.678 | 1.769 / 1.768 | 0.0005161 | 6.354 | 1.704 / 1.289 | -40.23 / -41.66 | 0.6809 | 0.3406 |
-| ss_rlow | 0.002994 / 0.003118 | 2.026 / 2.027 | 1.428 / 1.429 | 0.0004591 | 6.013 | 1.31 / 0.9978 | -42.61 / -44.12 | 0.5244 | 0.2629 |
-| ff_rhigh | 0.006746 / 0.006278 | 2.309 / 2.313 | 1.297 / 1.296 | 0.0003323 | 5.252 | 2.411 / 2.512 | -38.24 / -37.16 | 0.9656 | 0.4844 |
+| Corner | INL (uA) | Full scale at 0 C (%) | Full scale at 70 C (%) | Zero drift (uA) | Noise (nA) | 25 kHz residue (uA) | 25 kHz THD (dB) | 10 kHz residue (uA) | 5 kHz residue (uA) | Loop zero fz (kHz) | Lowest crossover (kHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.004939 / 0.004791 | 2.37 / 2.371 | 1.169 / 1.169 | 6.283e-05 | 7.584 | 1.289 / 1.331 | -44.74 / -43.59 | 0.2711 | 0.0841 | 100.2 | 536.2 |
+| ss_cold | 0.008274 / 0.01187 | 2.212 / 2.212 | 1.39 / 1.395 | 4.945e-05 | 6.703 / 6.59 | 1.366 / 1.599 | -44.41 / -42.3 | 0.2972 | 0.09987 | 83.24 | 564 |
+| ff_hot | 0.002254 / 0.001874 | 1.675 / 1.677 | 1.768 / 1.767 | 9.663e-05 | 8.881 | 1.247 / 1.022 | -44.66 / -45.17 | 0.2701 | 0.07681 | 117.6 | 483.7 |
+| ss_rlow | 0.003892 / 0.003169 | 2.024 / 2.025 | 1.427 / 1.427 | 5.796e-05 | 8.056 | 0.9239 / 0.7837 | -47.99 / -48.3 | 0.1868 | 0.05517 | 130.6 | 666.3 |
+| ff_rhigh | 0.01055 / 0.01422 | 2.307 / 2.309 | 1.302 / 1.307 | 7.295e-05 | 7.375 | 2.042 / 2.097 | -40.34 / -39.51 | 0.5108 | 0.1403 | 73.56 | 385.3 |
 
 <!-- results: end -->
 
 The quiescent row holds the zero-scale DAC at full code (z = +15), whose 7.5 uA flows into the
-ADC load; at z = 0 the same bench reads 42.7 uA at tt. quiescent_corners holds the same bench
+ADC load; at z = 0 the same bench reads 42.8 uA at tt. quiescent_corners holds the same bench
 at every corner to the same 60 uA. The amplifier's bias and the push-pull idle come from a PTAT
-plus CTAT sum that goes as 1/R, so the supply current spans 40.1 uA (ff_rhigh) to 58.8 uA
+plus CTAT sum that goes as 1/R, so the supply current spans 40.2 uA (ff_rhigh) to 58.8 uA
 (ss_rlow) in the run. The integrating path costs 1.9 uA of it at tt and the gate clamp 0.4 uA,
 and no cut elsewhere pays for them yet (doc/failures.rst, Type-2 loop).
 
-At 25 kHz the residue after fitting offset, gain and delay is missed at every corner against
-the 1 uA stretch row, and THD against -48 dB everywhere but ss_rlow; the ADC that Bazvi feeds
+At 25 kHz the residue after fitting offset, gain and delay misses the 1 uA stretch row, and
+THD the -48 dB one, at every corner but ss_rlow; the ADC that Bazvi feeds
 has an LSB of 0.78 uA ("Voltage-to-current converter in CMOS technology for an analog/digital
 converter of a system on chip", section 4.1). The type-2 loop raised the loop gain at 25 kHz
 four times and took the fitted delay from 0.16 us to a few ns, so what is left is the crossover
 of the class-AB halves: a lag at each zero crossing, where each half runs at its idle current,
 and a ring near fz after it. The idle follows the 1/R bias, so the residue is worst with high
-resistors (2.14 uA and -39.4 dB at ff_rhigh) and best with low ones (0.79 uA and -48.2 dB at
-ss_rlow). The model, whose closed loop carries the zero, predicts 0.94 to 2.09 uA of residue against the transistors' 0.79 to
-2.14 uA, within about a fifth at every corner, and THD within 2 dB.
+resistors (2.10 uA and -39.5 dB at ff_rhigh) and best with low ones (0.78 uA and -48.3 dB at
+ss_rlow). The model, whose closed loop carries the zero, predicts 0.92 to 2.04 uA of residue
+against the transistors' 0.78 to 2.10 uA, within about a fifth at every corner, and THD within
+2.2 dB.
 doc/failures.rst records the attempts and why a higher zero costs the 55 degrees of margin.
 
 The three drawn blocks' own configurations pass whole (see Drawn blocks). The mirror headroom bench
@@ -395,7 +398,7 @@ pytest, klayout and matplotlib (`requirements.txt`; matplotlib serves `make plot
 | `make area` | prints each drawn block's box and an estimate for each block still on its schematic |
 | `make signoff` | runs the whole sign-off of the converter |
 | `make blocks` | runs every block bench at the typical corner |
-| `make crossings` | runs each block's shortest bench at the crossings of the supply and temperature ranges and writes doc/crossings.rst |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply and temperature ranges, and the over-range bench at ss_cold and ff_rhigh, and writes doc/crossings.rst |
 | `make mismatch` | runs the mismatch rows over 50 samples at ss_cold and ff_hot and writes doc/mismatch.rst |
 | `make solver-check` | trims the transistors at tt, ss_cold and ff_hot, reads the neighbouring codes, and writes doc/solver.rst |
 | `make yield` | draws 1000 parts from the block benches' mismatch sigmas, trims each through the model, and writes doc/yield.rst |
@@ -405,8 +408,12 @@ pytest, klayout and matplotlib (`requirements.txt`; matplotlib serves `make plot
 `.ci/run` installs what the checks use, runs `make test`, draws the three blocks, runs
 `signoff run` whole on each configuration in `signoff/` (`bazvi.toml`, `bazvi_mirror.toml`,
 `bazvi_gain.toml` and `bazvi_dac.toml`), and prints `signoff/pending`. The converter's whole
-run named above took 10 min 15 s with `-j 8`, its three planted faults included, and the three
-block configurations 15, 7 and 7 s. The crossings, mismatch, solver and yield records take minutes
+run named above took 17 min 2 s with `-j 8` (920 s for the rows, 102 s for its four planted
+faults), and each block configuration well under a minute; .ci/run took 18 min 3 s in all.
+The run at bd25c59, before the type-2 loop, took 10 min 15 s. Most of the 6.8 min between
+them is the larger amplifier and mirror netlists and the model bench's loop fit: the model
+bench alone at tt took 247 s at 7a8fd6d against 159 s at bd25c59, each run once beside the
+same other runs on this machine, and overdrive_recovery adds a 100 us transient at each corner. The crossings, mismatch, solver and yield records take minutes
 to tens of minutes, so they stay out of CI; each records its commit and its run time, and
 fails when what it checks is missed.
 
