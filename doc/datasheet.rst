@@ -848,15 +848,15 @@ Mismatch
     The CI rows hold mismatch at typical with 10 to 20 fixed-seed samples, and wake_up_mismatch
     at ss_cold with 10. An extracted netlist lists its devices in another order than its
     schematic, so the same seeds give each device another draw: drawing the gain string and
-    the DAC moved these rows by up to 7 % (README, Drawn blocks). The longer records were made before the multiplexer, the power-down
-    and the 1/R bias, and have not been rerun on this design. ``make mismatch`` ran 50 samples
-    at ss_cold and ff_hot at commit c0ecee7 (doc/mismatch.rst): every sample met its row, with
-    full scale at most 1.38 % and zero scale at most 0.59 uA. ``make yield`` drew 1000 parts a
-    corner from the block benches' mismatch sigmas and trimmed each through the model at commit
-    3775ac9 (doc/yield.rst): every part met every binding row that the model can evaluate at
-    tt, ss_cold and ff_hot, and the solver refused none. The model's parts spread the untrimmed
-    mid-scale output 1.8 times as wide as the transistors', since their blocks are drawn
-    independently; after the trim they match the transistor record.
+    the DAC moved these rows by up to 7 % (README, Drawn blocks). ``make mismatch`` ran 50
+    samples at ss_cold and ff_hot at commit 7a8fd6d, the circuits of the run above
+    (doc/mismatch.rst): every sample met its row, with full scale at most 1.37 % and zero scale
+    at most 0.51 uA (ff_hot, 70 C). ``make yield`` drew 1000 parts a corner from the block
+    benches' mismatch sigmas and trimmed each through the model at the same commit
+    (doc/yield.rst): every part met every binding row that the model can evaluate at tt,
+    ss_cold and ff_hot, and the solver refused none. The model's parts spread the untrimmed
+    mid-scale output 1.55 to 1.56 times as wide as the transistors', since their blocks are drawn
+    independently; the trim cancels that spread to within half a DAC step.
 
 Crossings of the ranges
     ``make crossings`` runs each block's shortest bench at the crossings of supply and

@@ -356,6 +356,19 @@ against the transistors' 0.78 to 2.10 uA, within about a fifth at every corner, 
 2.2 dB.
 doc/failures.rst records the attempts and why a higher zero costs the 55 degrees of margin.
 
+Against the trial that the loop plan was judged by, at ff_rhigh:
+
+| Design | tracking_25k | thd_25k | Full-scale margin | Supply |
+|---|---|---|---|---|
+| type-1 loop as built (trial, from the closed loop's phase at 25 kHz) | 2.39 uA | -38.5 dB | 57.8 deg | as built |
+| three times the tail, 40 kohm of degeneration (trial, same method) | 1.20 uA | -45.4 dB | 47.4 deg | +9.9 uA |
+| type-2 loop (this design, trimmed transient, run named at the results) | 2.10 uA | -39.5 dB | 62.4 deg | +2.3 uA at tt |
+
+The trial read the residue from the closed loop's phase and this design's rows from a trimmed
+transient, so the rows compare as far as the methods agree. The type-2 loop keeps its margin
+and most of its supply, and gains less than the trial's larger tail, whose margin fails the
+55 degrees.
+
 The three drawn blocks' own configurations pass whole (see Drawn blocks). The mirror headroom bench
 (blk_mirror_margin, GT = 0 so 1.5 times full-scale current at the low sheet, IOUT held at 1.15
 and 2.15 V) keeps every signal device at least 0.111 V above VDSAT at the five corners and
@@ -410,11 +423,12 @@ pytest, klayout and matplotlib (`requirements.txt`; matplotlib serves `make plot
 `bazvi_gain.toml` and `bazvi_dac.toml`), and prints `signoff/pending`. The converter's whole
 run named above took 17 min 2 s with `-j 8` (920 s for the rows, 102 s for its four planted
 faults), and each block configuration well under a minute; .ci/run took 18 min 3 s in all.
-The run at bd25c59, before the type-2 loop, took 10 min 15 s. Most of the 6.8 min between
-them is the larger amplifier and mirror netlists and the model bench's loop fit: the model
-bench alone at tt took 247 s at 7a8fd6d against 159 s at bd25c59, each run once beside the
-same other runs on this machine, and overdrive_recovery adds a 100 us transient at each corner. The crossings, mismatch, solver and yield records take minutes
-to tens of minutes, so they stay out of CI; each records its commit and its run time, and
+The run at bd25c59, before the type-2 loop, took 10 min 15 s, so the sign-off grew by 6.8 min.
+That growth was not split bench by bench. Two parts of it are known: overdrive_recovery adds a
+100 us transient at each corner, and the model bench, whose loop fit now carries the zero and
+whose blocks hold the integrator and the redrawn mirror, took 247 s at tt at 7a8fd6d against
+159 s at bd25c59, each run once beside the same records on this machine. The crossings,
+mismatch, solver and yield records take minutes to tens of minutes, so they stay out of CI; each records its commit and its run time, and
 fails when what it checks is missed.
 
 ## Layout of the project
