@@ -799,7 +799,8 @@ Large signals
     The overdrive_recovery row holds the worst case for the integrator and the gates: VIN0 at
     VDD for 100 us on the selected channel, then SEL to VIN1 = 1.0 V. IOUT is within 1 uA of
     VIN1's value 4.9 to 7.0 us after the edge, ff_rhigh worst, in the run above, and peaks at
-    about 236 uA during the overdrive, where the gate clamp holds GP. The overrange bench (``signoff sim signoff/bazvi.toml
+    236 uA at tt (188 to 284 uA over the corners) during the overdrive, where the gate clamp
+    holds GP. The overrange bench (``signoff sim signoff/bazvi.toml
     overrange --corner C --samples 0``, one run at each corner at commit a6219db, no row judges
     it) takes VIN0 0.1 V past each end for 20 us and back to 1.5 V, then steps it from 1.0 to
     2.0 V, each return level-checked against the running value:
