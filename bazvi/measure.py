@@ -226,11 +226,13 @@ def start_time(time, vdd, iout, floor, crossing=0.97, band=0.01, settled_share=0
     return float(done - ready)
 
 
-def settled_value(time, signal, span):
-    """Mean of the signal over the last span of the record.
+def _time_mean(time, signal):
+    """Mean of a signal over its own samples by the trapezoid rule, since the record's steps are uneven."""
+    return float(np.trapezoid(signal, time) / (time[-1] - time[0]))
 
-    The mean is taken by the trapezoid rule, since the record's steps are uneven.
-    """
+
+def settled_value(time, signal, span):
+    """Mean of the signal over the last span of the record."""
     time, signal = _arrays(time, signal, least=2)
     _times(time)
     if not span > 0:
@@ -238,7 +240,7 @@ def settled_value(time, signal, span):
     tail = time >= time[-1] - span
     if np.count_nonzero(tail) < 2:
         raise MeasureError("fewer than two samples in the settled span")
-    return float(np.trapezoid(signal[tail], time[tail]) / (time[tail][-1] - time[tail][0]))
+    return _time_mean(time[tail], signal[tail])
 
 
 def steady_level(time, signal, start, stop, band):
@@ -258,7 +260,7 @@ def steady_level(time, signal, start, stop, band):
     moved = float(np.ptp(signal[span]))
     if moved > band:
         raise MeasureError(f"the signal moves by {moved:.4g} from {start:.4g} to {stop:.4g} s, more than {band:.4g}")
-    return float(np.trapezoid(signal[span], time[span]) / (time[span][-1] - time[span][0]))
+    return _time_mean(time[span], signal[span])
 
 
 def recovery_time(time, signal, edge, band, final_span, settled_share=0.8):
