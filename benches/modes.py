@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bazvi.bench import recovery_or_bound, report  # noqa: E402
-from bazvi.measure import MeasureError, read_columns  # noqa: E402
+from bazvi.bench import recovery_to_level_or_bound, report  # noqa: E402
+from bazvi.measure import MeasureError, read_columns, settled_value, steady_level  # noqa: E402
 
 # Match the deck's pin edges, by the start of each 50 ns edge
 EDGE = 50e-9
@@ -21,13 +21,19 @@ PIN_EDGES = {
 }
 EDGE_AGREEMENT = 50e-9
 
-# Name each case: its first pin edge, the edges measured from, and its window's end
+# Name each case: its first pin edge, the edges measured from, its window's end, the input that IOUT
+# must reach and where its running level comes from: a reference run, or the case's own level before it
 CASES = {
-    "sel_in_pd": {"first": 5e-6, "edges": {"wake": 25e-6}, "stop": 65e-6, "span": 5e-6},
-    "pd_twice": {"first": 75e-6, "edges": {"wake": 79.1e-6, "wake_first": 75.55e-6}, "stop": 120e-6, "span": 5e-6},
-    "sel_twice": {"first": 130e-6, "edges": {"switch": 131e-6}, "stop": 165e-6, "span": 2e-6},
+    "sel_in_pd": {"first": 5e-6, "edges": {"wake": 25e-6}, "stop": 65e-6, "span": 5e-6, "vin": 2.0,
+                  "running": "modes_run_vin1.txt"},
+    "pd_twice": {"first": 75e-6, "edges": {"wake": 79.1e-6, "wake_first": 75.55e-6}, "stop": 120e-6, "span": 5e-6,
+                 "vin": 2.0, "running": "before"},
+    "sel_twice": {"first": 130e-6, "edges": {"switch": 131e-6}, "stop": 165e-6, "span": 2e-6, "vin": 1.5,
+                  "running": "modes_run_vin2.txt"},
 }
 BAND = 1e-6
+# Read each reference over the end of its own run
+RUN_SPAN = (1e-6, 4e-6)
 
 
 def crossings(time, level):
@@ -49,12 +55,6 @@ def check_edges(columns):
                                f"the script expects {np.round(expected * 1e6, 3).tolist()} us")
 
 
-def settled_level(time, iout, stop, span):
-    """Mean IOUT over the last span before stop, as recovery_time takes it."""
-    tail = (time >= stop - span) & (time <= stop)
-    return float(np.trapezoid(iout[tail], time[tail]) / (time[tail][-1] - time[tail][0]))
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     figures = {}
@@ -63,12 +63,22 @@ def main():
         check_edges(columns)
         time, iout = columns["time"], columns["iout"]
         for name, case in CASES.items():
+            # Take the running IOUT that the case must reach
+            if case["running"] == "before":
+                running = steady_level(time, iout, case["first"] - case["span"], case["first"], BAND)
+            else:
+                run = read_columns(folder / case["running"], ["iout"])
+                running = steady_level(run["time"], run["iout"], *RUN_SPAN, BAND)
+            # A converter that stays down, or settles elsewhere, reads the window: a lower bound
             for figure, edge in case["edges"].items():
-                figures[f"{name}_{figure}_us"] = recovery_or_bound(f"modes {name} {figure}", time, iout, edge,
-                                                                   case["stop"], BAND, case["span"]) * 1e6
+                figures[f"{name}_{figure}_us"] = recovery_to_level_or_bound(
+                    f"modes {name} {figure}", time, iout, edge, case["stop"], BAND, case["span"], running,
+                    case["vin"]) * 1e6
             # Keep the levels before and after, so that a case that moved nothing shows
+            window = time <= case["stop"]
             figures[f"{name}_before_ua"] = iout[time <= case["first"]][-1] * 1e6
-            figures[f"{name}_settled_ua"] = settled_level(time, iout, case["stop"], case["span"]) * 1e6
+            figures[f"{name}_running_ua"] = running * 1e6
+            figures[f"{name}_settled_ua"] = settled_value(time[window], iout[window], case["span"]) * 1e6
             # Keep the swing from the case's first edge on, against the ADC's input range
             moving = iout[(time >= case["first"]) & (time <= case["stop"])]
             figures[f"{name}_iout_min_ua"] = moving.min() * 1e6

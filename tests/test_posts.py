@@ -105,6 +105,99 @@ def test_wake_missing_reference_fails(tmp_path):
     assert code != 0 and "wake_us" not in figures
 
 
+# Channel change
+
+
+def channel_case(folder, stuck_after_up=None):
+    """Channel 0 at -100 uA, SEL0 up at 5 us onto channel 1 (+100 uA) and back at 35 us, tau 1 us.
+
+    stuck_after_up holds IOUT at that level from the first edge on, as a converter that does not follow.
+    """
+    time = np.arange(0, 65e-6 + STEP / 2, STEP)
+    iout = np.where(time < 5e-6, -100e-6, settle(time, 5e-6, -100e-6, 100e-6, 1e-6))
+    back = time >= 35e-6
+    iout[back] = settle(time[back], 35e-6, 100e-6, -100e-6, 1e-6)
+    if stuck_after_up is not None:
+        iout[time > 5e-6 + STEP] = stuck_after_up
+    write_columns(folder / "channel.txt", time, iout)
+    run = np.arange(0, 4e-6 + STEP / 2, STEP)
+    write_columns(folder / "channel_run_ch1.txt", run, np.full_like(run, 100e-6))
+
+
+def test_channel_known_answer(tmp_path):
+    # 200 uA changes with tau = 1 us enter the 1 uA band at ln(200) us
+    channel_case(tmp_path)
+    code, figures, _ = post("channel", tmp_path)
+    assert code == 0 and figures["switch_us"] == pytest.approx(math.log(200), rel=2e-3)
+    assert figures["iout_ch0_ua"] == pytest.approx(-100) and figures["iout_ch1_ua"] == pytest.approx(100)
+
+
+@pytest.mark.parametrize("stuck", [0.0, -100e-6])
+def test_channel_dead_or_unmoved_reads_the_window(tmp_path, stuck):
+    # IOUT at 0, or left at channel 0's level, never reaches channel 1's: the 30 us window
+    channel_case(tmp_path, stuck_after_up=stuck)
+    code, figures, error = post("channel", tmp_path)
+    assert code == 0 and figures["switch_up_us"] == pytest.approx(30, abs=0.05) and "lower bound" in error
+
+
+# Mode sequences
+
+
+def modes_case(folder, dead_wake=False, sel_twice_level=0.0, pd_twice_level=100e-6):
+    """The three mode sequences with tau = 1 us (0.5 us for the last select), and the VIN1 and VIN2 references.
+
+    IOUT is -100 uA on VIN0 = 1.0 V, +100 uA at 2.0 V and 0 at 1.5 V, and 0 while PD is high.
+    """
+    time = np.arange(0, 165e-6 + STEP / 2, STEP)
+    pd = np.zeros_like(time)
+    for rise, fall in ((5e-6, 25e-6), (75e-6, 75.55e-6), (78.55e-6, 79.1e-6)):
+        pd[(time > rise + 25e-9) & (time < fall + 25e-9)] = 3.3
+    sel0 = np.where(((time > 15.025e-6) & (time < 65.025e-6)) | ((time > 130.025e-6) & (time < 131.025e-6)), 3.3, 0.0)
+    sel1 = np.where(time > 131.025e-6, 3.3, 0.0)
+    vin0 = np.where((time > 65e-6) & (time < 120e-6), 2.0, 1.0)
+    steps = [(0.0, -100e-6, 0.3e-6), (5e-6, 0.0, 0.1e-6), (25e-6, 0.0 if dead_wake else 100e-6, 1e-6),
+             (75e-6, 0.0, 0.1e-6), (75.55e-6, pd_twice_level, 1e-6), (78.55e-6, 0.0, 0.1e-6),
+             (79.1e-6, pd_twice_level, 1e-6), (120e-6, -100e-6, 1e-6), (130e-6, 100e-6, 1e-6),
+             (131e-6, sel_twice_level, 0.5e-6)]
+    iout = np.zeros_like(time)
+    for edge, current, tau in steps:
+        after = time >= edge
+        iout[after] = settle(time[after], edge, np.interp(edge, time, iout), current, tau)
+    # Hold the level before the repeated power-down where the sequence expects it
+    iout[(time >= 65e-6) & (time < 75e-6)] = pd_twice_level
+    write_columns(folder / "modes.txt", time, iout, pd, sel0, sel1, vin0)
+    run = np.arange(0, 4e-6 + STEP / 2, STEP)
+    write_columns(folder / "modes_run_vin1.txt", run, np.full_like(run, 100e-6))
+    write_columns(folder / "modes_run_vin2.txt", run, np.zeros_like(run))
+
+
+def test_modes_known_answer(tmp_path):
+    modes_case(tmp_path)
+    code, figures, _ = post("modes", tmp_path)
+    assert code == 0
+    assert figures["sel_in_pd_wake_us"] == pytest.approx(math.log(100), rel=2e-3)
+    assert figures["pd_twice_wake_us"] == pytest.approx(math.log(100), rel=2e-3)
+    assert figures["sel_in_pd_running_ua"] == pytest.approx(100) and figures["sel_twice_running_ua"] == pytest.approx(0)
+
+
+def test_modes_dead_or_wrong_level_reads_the_window(tmp_path):
+    # A converter that stays at 0 after the first wake-up reads its 40 us window
+    modes_case(tmp_path, dead_wake=True)
+    code, figures, error = post("modes", tmp_path)
+    assert code == 0 and figures["sel_in_pd_wake_us"] == pytest.approx(40, abs=0.05) and "lower bound" in error
+    # A last select that settles 10 uA from VIN2's running value reads its 34 us window
+    modes_case(tmp_path, sel_twice_level=10e-6)
+    code, figures, error = post("modes", tmp_path)
+    assert code == 0 and figures["sel_twice_switch_us"] == pytest.approx(34, abs=0.05) and "lower bound" in error
+
+
+def test_modes_missing_reference_fails(tmp_path):
+    modes_case(tmp_path)
+    (tmp_path / "modes_run_vin2.txt").unlink()
+    code, figures, _ = post("modes", tmp_path)
+    assert code != 0 and "sel_twice_switch_us" not in figures
+
+
 # Over-range
 
 
