@@ -78,7 +78,7 @@ amplifier are schematics.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| VIN0, VIN1, VIN2 | input | 1.0 to 2.0 V, each from a source of about 10 kohm; the unselected inputs may sit anywhere in that range |
+| VIN0, VIN1, VIN2 | input | 1.0 to 2.0 V, each from a source of about 10 kohm; the unselected inputs may sit anywhere in that range. An unselected input below the range, such as an unpowered sensor at 0 V, turns its off switch on and moves the selected reading beyond the zero-scale and full-scale limits |
 | VREF | input | 1.5 V mid-scale reference |
 | IOUT | output | -100 to +100 uA into the ADC input (1.65 V, 5 kohm, 1 pF) |
 | SEL1, SEL0 | static code | 0, 1, 2 select VIN0, VIN1, VIN2; 3 puts VREF on the amplifier's input, so IOUT reads the converter's own zero-scale error |
@@ -116,9 +116,14 @@ follows SEL. X rests at VREF through the gain string.
 4. Take the first sample after that. At 50 kHz it is the third.
 
 IOUT stays near zero while the bias and the amplifier's gates charge, then overshoots as the
-loop closes; the integrator waits at its balance point until the loop first comes into range.
-At ss_cold IOUT swings to -134 uA at VIN0 = 1.0 V and to +93 uA at 2.0 V; over the five
-corners it reaches -171 and +125 uA, both at ss with low resistors. Your ADC input must tolerate that excursion for the length of the
+loop closes; the integrator is held on its pair's balance node until the loop first comes into
+range. At ss_cold IOUT swings to -134 uA at VIN0 = 1.0 V and to +93 uA at 2.0 V; over the
+five corners it reaches -171 and +125 uA, both at ss with low resistors. These figures are for
+PD taken low 5 us after a 10 us supply ramp, as the wake bench runs it. After a longer
+power-down the balance node has drifted toward its power-down level, the integrator rests
+further from its running balance point, and IOUT swings further, beyond -171 uA at ss with low
+resistors and VIN0 = 1.0 V, so these figures do not bound a part woken after a sleep of
+milliseconds or more. Your ADC input must tolerate that larger excursion for the length of the
 wake-up.
 
 ![Wake-up](doc/wake.png)
